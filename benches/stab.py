@@ -21,7 +21,6 @@ LOOPS = [
     ("replica_tia", "tia_replica", [("xrf", 0)], "margin"),
     ("replica_fvf", "tia_replica", [("xm4", 1), ("xm3", 1)], "margin"),
     ("replica_mirror", "tia_replica", [("xm3", 1)], "peak"),
-    ("servo", "tia_replica", [("xils", 1)], "margin"),
 ]
 PATHS = {"tia_core": "xfrontend.xtia.xcore", "tia_replica": "xfrontend.xtia.xreplica"}
 

@@ -1,44 +1,57 @@
 .subckt bias VDDA VSS IREF EN_A FC ITIA IREP IBUF
 
-* enable complement
+* control
 * minimum size, they drive switch gates only
 xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xfcinvp fcb FC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xfcinvn fcb FC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference branch
+* The reference runs on IREF in power-down too, so its gate and cascode lines stay
+* at their bias and need no charging at wake. Each sink is cut by its drain switch.
 * 3.6 kOhm, 0.18 V at 50 uA gives the reference diode its drain headroom
-xrref IREF gate_ref VSS rsil w=0.5u l=260u
-* 3.6 uA/um like the output cascodes, so the mirror drains track
-xmcref gate_ref IREF source_ref VSS sg13_lv_nmos w=14u l=0.7u ng=2
-* 5 uA/um, gm/Id near 13, small gate load for a fast wake
-xmref source_ref gate_ref VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xrref IREF gate VSS rsil w=0.5u l=260u
+* short and narrow, a small load on the cascode line, which settles through about 5 kOhm
+xmcref gate IREF source_ref VSS sg13_lv_nmos w=4u l=0.3u ng=1
+* 5 uA/um, gm/Id near 13
+xmref source_ref gate VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
-* line switches
-* low resistance into the gate line, which must settle in a few ns
-xsgn gate_ref EN_A gate VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* pmos half, on where the nmos half is weak
-xsgp gate_ref enb gate VDDA sg13_lv_pmos w=8u l=0.13u ng=1
-* holds the line at VSS, no speed needed
-xsgoff gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* nmos half, weak near 0.7 V at low supply
-xscn IREF EN_A cascode VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* carries the cascode line, sized like the gate line switch
-xscp IREF enb cascode VDDA sg13_lv_pmos w=8u l=0.13u ng=1
-* holds the line at VSS, no speed needed
-xscoff cascode enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* boost lines
+* The extra units' gates follow the reference in power-down and while FC is high.
+* The gate line's FC switch opens early in FC's fall, ahead of the units' own drain
+* switches, and each FC switch carries a half-size dummy against its channel charge.
+xgbfc gate FC gate_boost VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xgbdummy gate fcb gate VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xgbpd gate enb gate_boost VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* pmos, the cascode line is too high for an nmos at low supply
+xcbfc IREF fcb cascode_boost VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xcbdummy IREF FC IREF VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xcbpd IREF EN_A cascode_boost VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
-* sinks
-* 0.7 um for output resistance, short enough to keep the line cap low
-xmctia ITIA cascode source_tia VSS sg13_lv_nmos w=14u l=0.7u ng=2
-* 1:1 copy of the reference diode
-xmtia source_tia gate VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-* same as the other cascodes
-xmcrep IREP cascode source_rep VSS sg13_lv_nmos w=14u l=0.7u ng=2
-* 1:1 copy of the reference diode
-xmrep source_rep gate VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-* same as the other cascodes
-xmcbuf IBUF cascode source_buf VSS sg13_lv_nmos w=14u l=0.7u ng=2
-* 1:1 copy of the reference diode
-xmbuf source_buf gate VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+* sink units
+* Every unit is a copy of the reference diode and cascode under a drain switch of
+* two stacked devices, which keeps the off-state leakage near 4 nA a unit at ff_hot.
+xutia VSS gate IREF EN_A ITIA bias_unit
+xurep VSS gate IREF EN_A IREP bias_unit
+xubuf VSS gate IREF EN_A IBUF bias_unit
+
+* extra sink units, three a line while FC is high
+xbtia1 VSS gate_boost cascode_boost FC ITIA bias_unit
+xbtia2 VSS gate_boost cascode_boost FC ITIA bias_unit
+xbtia3 VSS gate_boost cascode_boost FC ITIA bias_unit
+xbrep1 VSS gate_boost cascode_boost FC IREP bias_unit
+xbrep2 VSS gate_boost cascode_boost FC IREP bias_unit
+xbrep3 VSS gate_boost cascode_boost FC IREP bias_unit
+xbbuf1 VSS gate_boost cascode_boost FC IBUF bias_unit
+xbbuf2 VSS gate_boost cascode_boost FC IBUF bias_unit
+xbbuf3 VSS gate_boost cascode_boost FC IBUF bias_unit
 
 .ends bias
+
+.subckt bias_unit VSS GATE CASCODE SWITCH LINE
+xmirror source GATE VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xcascode drain CASCODE source VSS sg13_lv_nmos w=4u l=0.3u ng=1
+xswitch1 middle SWITCH drain VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xswitch2 LINE SWITCH middle VSS sg13_lv_nmos w=4u l=0.13u ng=1
+.ends bias_unit

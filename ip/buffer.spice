@@ -4,18 +4,34 @@
 * minimum size, they drive switch gates only
 xeninvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xeninvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xfcinvp fcb FC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xfcinvn fcb FC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xfcinvp fcb FC VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xfcinvn fcb FC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * local bias
-* 50 uA at 5 uA/um, keeps IBUF above the sink's 0.35 V compliance
-xpdiode IBUF IBUF VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2
+* 50 uA at 7.5 uA/um like the tia's diodes, short for little channel charge on the
+* boost units, whose turn-off lands on IBUF
+xpdiode IBUF IBUF VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
 * pulls the pmos gates to VDDA in power-down
 xpoff IBUF EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-* 1:1 copy of the local diode
-xpmirror diode IBUF VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2
-* one unit of the tail, 50 uA
-xndiode diode diode VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1
+* 1:1 copy of the local diode, its series switch stacks with it in power-down
+xpmirror mirror IBUF VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpmswitch diode enb mirror VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+* one unit of the tail, 50 uA, on a footer like each of the tail's units
+xndiode diode diode foot_diode VSS sg13_lv_nmos w=3u l=0.5u ng=1
+xnfoot foot_diode EN_A VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1
+
+* boost units
+* While FC is high the bias block sends 200 uA, so the local diode gets three more
+* units and keeps its voltage. The pass switch opens early in FC's fall, before the
+* pull-up, and has a half-size dummy. The mirror stays at 50 uA, which slews the
+* tail gate within 10 ns at ss_cold.
+xpdiode1 IBUF pboost VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpdiode2 IBUF pboost VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpdiode3 IBUF pboost VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpbpass IBUF FC pboost VSS sg13_lv_nmos w=8u l=0.13u ng=1
+xpbdummy IBUF fcb IBUF VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* wide, so the three units stop as fast as the bias block's extra sinks do
+xpboff pboost FC VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
 
 * tail gate filter
 * 14 kOhm, with the tail's own gate cap a corner near 10 MHz
@@ -23,25 +39,28 @@ xrtail diode tail_gate VSS rsil w=0.5u l=1000u
 * 0.1 pF beside about 0.4 pF of tail gate
 xctail tail_gate VSS cap_cmim w=8u l=8u
 * fast-charge short, nmos half
-xfctn diode FC tail_gate VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xfctn diode FC tail_gate VSS sg13_lv_nmos w=8u l=0.13u ng=1
 * fast-charge short, pmos half for the weak nmos at low supply
-xfctp diode fcb tail_gate VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xfctp diode fcb tail_gate VDDA sg13_lv_pmos w=8u l=0.13u ng=1
+* half-size dummies on the tail side
+xfctnd tail_gate fcb tail_gate VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xfctpd tail_gate FC tail_gate VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 * holds the tail off in power-down
 xtailoff tail_gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tail
 * 23 units, about 1.1 mA, at least 0.15 V across it at ss_cold with X at 0.70 V
-xtail tail tail_gate VSS VSS sg13_lv_nmos w=69u l=0.5u ng=23
+xtail tail tail_gate foot VSS sg13_lv_nmos w=69u l=0.5u ng=23
+* Footer of 23 units like the diode's. Off with the tail in power-down, it stacks
+* against the tail's leakage, about 2 uA alone at ff_hot.
+xfoot foot EN_A VSS VSS sg13_lv_nmos w=59.8u l=0.13u ng=23
 
 * reference low-pass
-* 20 kOhm, 30 ns with the 1.5 pF below
-xrref XR reference VSS rsil w=0.5u l=1428u
-* 1.5 pF, large against the fast-charge switch charge
-xcref reference VSS cap_cmim w=31.6u l=31.6u
-* fast-charge short, nmos half
-xfcrn XR FC reference VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* fast-charge short, carries the 0.7 to 0.95 V node alone at low supply
-xfcrp XR fcb reference VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+* 1 kOhm and 0.6 pF beside the pair's gate, corner near 230 MHz. It takes most of
+* the replica's noise out of the band and lags XR by under 1 ns, so no error of XR
+* is held past READY, and it needs no switch.
+xrref XR reference VSS rsil w=2u l=280u
+xcref reference VSS cap_cmim w=20u l=20u
 
 * pair and loads
 * 0.55 mA each. 60 um keeps about 90 fF on X, which the tia's bandwidth at ss_hot

@@ -1,0 +1,104 @@
+.subckt tia_bias VDDA VSS ITIA IREP EN_A FC GP1 GPB VCN GLS
+
+* control complements
+xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xfcp fcb FC VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+xfcn fcb FC VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* injection diode
+* 50 uA at 7.5 uA/um, the length of the mirrors it feeds
+xpd1 ITIA ITIA VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpd1off ITIA EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* Three more units while FC is high, when the line carries 200 uA, so the
+* diode's density and the gate it makes are the same during FC as after it.
+* Their gates are switched straight from FC, with a wide pull-up, so they stop
+* together with the bias block's extra sinks.
+xpd1a ITIA pb1 VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpd1b ITIA pb1 VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpd1c ITIA pb1 VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpass1 ITIA FC pb1 VSS sg13_lv_nmos w=8u l=0.13u
+xpassd1 ITIA fcb ITIA VSS sg13_lv_nmos w=4u l=0.13u
+xpoff1 pb1 FC VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
+
+* injection gate filter
+* 10 kOhm and 0.3 pF beside about 0.45 pF of gates in core and replica, corner near 20 MHz
+xrf1 ITIA GP1 VSS rsil w=0.5u l=715u
+xcf1 GP1 VDDA cap_cmim w=34.6u l=34.6u
+xof1 GP1 EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* complementary short while FC is high, with half-size dummies against its charge
+xsf1n ITIA FC GP1 VSS sg13_lv_nmos w=16u ng=2 l=0.13u
+xsf1p ITIA fcb GP1 VDDA sg13_lv_pmos w=16u ng=2 l=0.13u
+xdf1n GP1 fcb GP1 VSS sg13_lv_nmos w=8u l=0.13u
+xdf1p GP1 FC GP1 VDDA sg13_lv_pmos w=8u l=0.13u
+
+* bias diode
+xpdb IREP IREP VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpdboff IREP EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xpdba IREP pbb VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpdbb IREP pbb VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpdbc IREP pbb VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpassb IREP FC pbb VSS sg13_lv_nmos w=8u l=0.13u
+xpassdb IREP fcb IREP VSS sg13_lv_nmos w=4u l=0.13u
+xpoffb pbb FC VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
+
+* bias gate filter
+* for IB, the cascode branch and the level-shift generator
+xrfb IREP GPB VSS rsil w=0.5u l=715u
+xcfb GPB VDDA cap_cmim w=10u l=10u
+xofb GPB EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xsfbn IREP FC GPB VSS sg13_lv_nmos w=16u ng=2 l=0.13u
+xsfbp IREP fcb GPB VDDA sg13_lv_pmos w=16u ng=2 l=0.13u
+xdfbn GPB fcb GPB VSS sg13_lv_nmos w=8u l=0.13u
+xdfbp GPB FC GPB VDDA sg13_lv_pmos w=8u l=0.13u
+
+* cascode gate
+* 100 uA into a diode at the cascodes' density, standing on an rsil
+* whose drop puts M3's drain near the output level
+xpcn VCN GPB VDDA VDDA sg13_lv_pmos w=13.2u l=0.2u ng=4
+xmcn VCN VCN scn VSS sg13_lv_nmos w=4u l=0.13u
+* 4.4 kOhm, 0.44 V at typical, keeps M1 out of triode at ff_cold
+xrcn scn VSS VSS rsil w=0.5u l=315u
+* 0.6 pF holds the cascode gates of core and replica against their Cgs
+xccn VCN VSS cap_cmim w=20u l=20u
+xocn VCN enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* level-shift generator
+* Node A sits one VGS of M1 above ground, and a long follower at low density puts
+* VGS(M1) - VGS(follower) across an rsil. The two temperature slopes nearly cancel,
+* so the current tracks RF and the threshold spread with no loop to settle at wake.
+* 25 uA at M1's density
+xga A GPB VDDA VDDA sg13_lv_pmos w=3.3u l=0.2u
+xma A A VSS VSS sg13_lv_nmos w=1u l=0.13u
+xoa A enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+* L = 1 um at 2 uA/um, whose VGS falls with temperature as fast as M1's. 80 uA,
+* so that the level-shift gate line slews and settles within FC with no boost.
+xmgf df A sg VSS sg13_lv_nmos w=40u l=1u ng=8
+xrg sg VSS VSS rsil w=2u l=850u
+
+* fold
+* The follower's current is folded once, so its drain keeps its headroom while
+* the level-shift diode below it sits near 0.2 V at ss_cold. L = 1 um keeps the
+* copy within about 10% over the supply range.
+xpf df df VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=4
+xpm nf df VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=4
+xnf nf nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xnm vls nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xof df EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xonf nf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* level-shift diode
+* half the core's source with twice its degeneration
+xpls vls vls sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xrls VDDA sls VSS rsil w=1u l=420u
+xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* level-shift gate filter
+* 30 kOhm and 0.3 pF, corner near 12 MHz with the gates and the rsil's own
+* capacitance, shared by core and replica so that their level shifts move together
+xrlf vls GLS VSS rsil w=0.5u l=2145u
+xclf GLS VDDA cap_cmim w=14.1u l=14.1u
+xolf GLS EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xslf vls FC GLS VSS sg13_lv_nmos w=2u l=0.13u
+xdlf GLS fcb GLS VSS sg13_lv_nmos w=1u l=0.13u
+.ends tia_bias
