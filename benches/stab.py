@@ -18,7 +18,7 @@ LOOPS = [
     ("core_tia", "tia_core", [("xrf", 0)], "margin"),
     ("core_fvf", "tia_core", [("xm4", 1), ("xm3", 1)], "margin"),
     ("core_mirror", "tia_core", [("xm3", 1)], "peak"),
-    ("replica_tia", "tia_replica", [("xrf", 0)], "margin"),
+    ("replica_tia", "tia_replica", [("xrfa", 0)], "margin"),
     ("replica_fvf", "tia_replica", [("xm4", 1), ("xm3", 1)], "margin"),
     ("replica_mirror", "tia_replica", [("xm3", 1)], "peak"),
 ]

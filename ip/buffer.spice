@@ -56,10 +56,12 @@ xtail tail tail_gate foot VSS sg13_lv_nmos w=69u l=0.5u ng=23
 xfoot foot EN_A VSS VSS sg13_lv_nmos w=59.8u l=0.13u ng=23
 
 * reference low-pass
-* 1 kOhm and 0.6 pF beside the pair's gate, corner near 230 MHz. It takes most of
-* the replica's noise out of the band and lags XR by under 1 ns, so no error of XR
-* is held past READY, and it needs no switch.
-xrref XR reference VSS rsil w=2u l=280u
+* 0.5 kOhm and 0.6 pF beside the pair's gate, corner near 450 MHz. It lags XR by
+* about 0.35 ns, so no error of XR is held past READY, and it needs no switch. A
+* lower corner would keep more of the replica's noise out, but then the reference
+* lags the supply ripple that X and XR share, and the ripple left at 100 MHz at
+* ss_cold passes 50 uA/V at the input.
+xrref XR reference VSS rsil w=2u l=140u
 xcref reference VSS cap_cmim w=20u l=20u
 
 * pair and loads

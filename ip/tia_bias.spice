@@ -5,6 +5,9 @@ xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xfcp fcb FC VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xfcn fcb FC VSS VSS sg13_lv_nmos w=1u l=0.13u
+* a copy of FC one gate later, so the level-shift boost drops after its filter short opens
+xfdp fcd fcb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+xfdn fcd fcb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * injection diode
 * 50 uA at 7.5 uA/um, the length of the mirrors it feeds
@@ -83,22 +86,54 @@ xrg sg VSS VSS rsil w=2u l=850u
 xpf df df VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=4
 xpm nf df VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=4
 xnf nf nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xnm vls nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xnm vm0 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
 xof df EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xonf nf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * level-shift diode
 * half the core's source with twice its degeneration
-xpls vls vls sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
-xrls VDDA sls VSS rsil w=1u l=420u
+xpls vp0 vls sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xrls VDDA sls VSS rsil w=0.5u l=216.1u
 xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
+* level-shift fast charge
+* The degenerated diode alone settles the gate line with about 4 ns at ss_hot, too
+* slow for 0.1% within FC. While FC is high three more sinks and three more diode
+* units share vls at the same density, so the line settles four times faster and
+* is exact when they drop, one gate after the filter short has opened.
+xnm1 vm1 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xnm2 vm2 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xnm3 vm3 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xpls1 vp1 vls sls1 VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xpls2 vp2 vls sls2 VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xpls3 vp3 vls sls3 VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xrls1 VDDA sls1 VSS rsil w=0.5u l=216.1u
+xrls2 VDDA sls2 VSS rsil w=0.5u l=216.1u
+xrls3 VDDA sls3 VSS rsil w=0.5u l=216.1u
+
+* unit switches
+* nmos only, because vls sits 0.2 to 0.55 V. The lasting units reach vls through
+* like switches, so every drain sits alike during FC.
+xsm0 vls EN_A vm0 VSS sg13_lv_nmos w=4u l=0.13u
+xsp0 vls EN_A vp0 VSS sg13_lv_nmos w=4u l=0.13u
+xsm1 vls fcd vm1 VSS sg13_lv_nmos w=4u l=0.13u
+xsm2 vls fcd vm2 VSS sg13_lv_nmos w=4u l=0.13u
+xsm3 vls fcd vm3 VSS sg13_lv_nmos w=4u l=0.13u
+xsp1 vls fcd vp1 VSS sg13_lv_nmos w=4u l=0.13u
+xsp2 vls fcd vp2 VSS sg13_lv_nmos w=4u l=0.13u
+xsp3 vls fcd vp3 VSS sg13_lv_nmos w=4u l=0.13u
+
 * level-shift gate filter
-* 30 kOhm and 0.3 pF, corner near 12 MHz with the gates and the rsil's own
-* capacitance, shared by core and replica so that their level shifts move together
+* 30 kOhm and 0.6 pF, corner near 7 MHz with the gates and the rsil's own
+* capacitance, shared by core and replica so that their level shifts move together.
+* The cap to VDDA must be large against the rsil's capacitance to VSS, so that the
+* gate follows supply ripple at 100 MHz.
 xrlf vls GLS VSS rsil w=0.5u l=2145u
-xclf GLS VDDA cap_cmim w=14.1u l=14.1u
+xclf GLS VDDA cap_cmim w=20u l=20u
 xolf GLS EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-xslf vls FC GLS VSS sg13_lv_nmos w=2u l=0.13u
-xdlf GLS fcb GLS VSS sg13_lv_nmos w=1u l=0.13u
+* complementary, because the line starts from VDDA at wake
+xslfn vls FC GLS VSS sg13_lv_nmos w=8u l=0.13u
+xslfp vls fcb GLS VDDA sg13_lv_pmos w=8u l=0.13u
+xdlfn GLS fcb GLS VSS sg13_lv_nmos w=4u l=0.13u
+xdlfp GLS FC GLS VDDA sg13_lv_pmos w=4u l=0.13u
 .ends tia_bias

@@ -36,8 +36,9 @@ xi2 X GP1 VDDA VDDA sg13_lv_pmos w=59.4u l=0.2u ng=18
 xrf OUT IN VSS rsil w=0.5u l=128u
 
 * level shift
-* eight times the generator's diode, with the same degeneration over eight. Its gate
-* is referred to VDDA through the filter cap, so supply ripple leaves its current alone.
+* twice the generator's diode, with half its degeneration. Its gate is referred to
+* VDDA through the filter cap, and the narrow rsil puts little capacitance on its
+* source, so supply ripple leaves its current alone.
 xils IN GLS sls VDDA sg13_lv_pmos w=32u l=0.2u ng=8
-xrls VDDA sls VSS rsil w=4u l=840u
+xrls VDDA sls VSS rsil w=1u l=212u
 .ends tia_core

@@ -36,6 +36,7 @@ xrfb rfmid INR VSS rsil w=0.5u l=128u
 
 * level shift
 xils INR GLS sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
-xrlsa VDDA slsmid VSS rsil w=4u l=840u
-xrlsb slsmid sls VSS rsil w=4u l=840u
+* narrow, for little capacitance on the source, which must follow VDDA at 100 MHz;
+* 4.1 um longer than twice the core's width ratio for the contact heads
+xrls VDDA sls VSS rsil w=0.5u l=216.1u
 .ends tia_replica
