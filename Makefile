@@ -5,17 +5,29 @@ export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 TEMP ?=
 VDD ?=
+
+# the specification's ranges: 0 to 100 C, 1.08 to 1.32 V
+ifneq ($(TEMP),)
+ifneq ($(shell echo '$(TEMP)' | grep -Eq '^-?[0-9]+([.][0-9]+)?$$' && echo '$(TEMP)' | awk '{exit !($$1 >= 0 && $$1 <= 100)}' && echo ok),ok)
+$(error TEMP=$(TEMP) is not a temperature from 0 to 100 C)
+endif
+endif
+ifneq ($(VDD),)
+ifneq ($(shell echo '$(VDD)' | grep -Eq '^[0-9]+([.][0-9]+)?$$' && echo '$(VDD)' | awk '{exit !($$1 >= 1.08 && $$1 <= 1.32)}' && echo ok),ok)
+$(error VDD=$(VDD) is not a supply from 1.08 to 1.32 V)
+endif
+endif
 ifeq ($(CORNER),tt)
 corner_name := tt
 else ifneq ($(filter ss ff,$(CORNER)),)
-corner_name := $(CORNER)_$(if $(TEMP),$(shell [ $(TEMP) -lt 50 ] && echo cold || echo hot),$(if $(filter ss,$(CORNER)),hot,cold))
+corner_name := $(CORNER)_$(if $(TEMP),$(shell echo '$(TEMP)' | awk '{print ($$1 < 50 ? "cold" : "hot")}'),$(if $(filter ss,$(CORNER)),hot,cold))
 else
 corner_name := $(CORNER)
 endif
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at)
 
-.PHONY: all sim noise stab eye rx wake offset ladder stimuli test signoff pending layout drc lvs pex model logic compare crossings
+.PHONY: all sim noise stab eye rx wake settle psrr offset ladder stimuli test signoff pending layout drc lvs pex model logic compare crossings
 
 all: sequencer stimuli
 
@@ -43,6 +55,12 @@ rx: sequencer stimuli
 
 wake: sequencer
 	$(call simulate,wake)
+
+settle: sequencer
+	$(call simulate,settle)
+
+psrr: sequencer
+	$(call simulate,psrr)
 
 offset: sequencer
 	$(call simulate,offset)

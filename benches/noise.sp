@@ -1,4 +1,4 @@
-BUDRX input noise of the core, from .noise
+BUDRX input noise of the core and of the whole front end, from .noise
 .include $ROOT/benches/frontend.inc
 
 iin 0 in dc 0 ac 1
@@ -12,5 +12,10 @@ wrdata noise.txt inoise_spectrum
 noise v(xfrontend.x) iin lin 400 10meg 1g 1
 setplot noise4
 print all > noise_shares.txt
+
+* the differential output, where the replica's noise is counted too
+noise v(outp,outn) iin dec 50 1meg 10g
+setplot noise5
+wrdata noise_output.txt inoise_spectrum
 .endc
 .end

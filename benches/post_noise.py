@@ -1,10 +1,12 @@
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from budrx.measure import MeasureError, noise_average, noise_integrated, read_wrdata, report  # noqa: E402
+from budrx.measure import (MeasureError, noise_average, noise_integrated, noise_ratio, read_wrdata,  # noqa: E402
+                           report)
 
 DEVICE = re.compile(r"^onoise_total_n\.xfrontend\.([\w.]+)\.(?:nsg13_lv_nmos|nsg13_lv_pmos|nr1) = (\S+)$")
 TOTAL = re.compile(r"^onoise_total = (\S+)$")
@@ -20,7 +22,14 @@ def shares(path, average, count=5):
             total = float(match.group(1))
     if not devices or not total:
         raise MeasureError(f"{path}: no device noise or no total")
-    largest = sorted(devices.items(), key=lambda item: -item[1])[:count]
+    # a fully-on switch can report nan here while the total stays finite, so it is
+    # left out of the ranking; a total that is not finite fails
+    if not math.isfinite(total):
+        raise MeasureError(f"{path}: the total noise is not finite")
+    finite = {name: value for name, value in devices.items() if math.isfinite(value)}
+    if not finite:
+        raise MeasureError(f"{path}: no device has a finite noise")
+    largest = sorted(finite.items(), key=lambda item: -item[1])[:count]
     return {f"share_{name}_pa": average * value / total for name, value in largest}
 
 
@@ -29,6 +38,10 @@ def main():
     frequency, (density,) = read_wrdata(folder / "noise.txt", 1)
     average = 1e12 * noise_average(frequency, density, 10e6, 1e9)
     figures = {"in_avg_pa": average, "in_int_na": 1e9 * noise_integrated(frequency, density, 1e9)}
+    frequency, (density,) = read_wrdata(folder / "noise_output.txt", 1)
+    output = 1e12 * noise_average(frequency, density, 10e6, 1e9)
+    figures["out_avg_pa"] = output
+    figures["out_to_core"] = noise_ratio(output, average)
     figures.update(shares(folder / "noise_shares.txt", average))
     report(figures)
 

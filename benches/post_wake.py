@@ -1,41 +1,32 @@
+import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from budrx.measure import MeasureError, crossing, last_unsettled, read_wrdata, report, worst  # noqa: E402
+from budrx.measure import (MeasureError, crossing, enable_and_ready, read_wrdata, report, supply_current,  # noqa: E402
+                           wake_worst, woken)
 from budrx.stimulus import RATE  # noqa: E402
 
-RUNS = ("wake_20u.txt", "wake_2u.txt")
-POWER_DOWN = (8e-9, 20e-9)
-REFERENCE_BITS = 20
+LIGHTS = ("20u", "2u")
+PHASES = ("early", "late", "setup")
+POWER_DOWN_WINDOW = 100e-9
+POWER_DOWN_BEFORE = 500e-9
 
 
-def best_phase(time, value, start, unit, count, steps=64, span=2):
-    """Phase that opens a 1010 pattern most over its last `count` bits."""
-    best = None
-    for phase in (np.arange(steps * span) + 0.5) / steps:
-        instants = start + unit * (np.arange(count) + phase)
-        samples = np.interp(instants, time, value)
-        opening = samples[0::2].mean() - samples[1::2].mean()
-        if best is None or opening > best[0]:
-            best = (opening, phase)
-    return best[1]
-
-
-def enables(time, enable, vdd):
-    edges = []
-    after = time[0]
-    while True:
-        try:
-            rise = crossing(time, enable, vdd / 2, after=after)
-        except MeasureError:
-            return edges
-        fall = crossing(time, enable, vdd / 2, rising=False, after=rise)
-        edges.append((rise, fall))
-        after = fall
+def power_down_current(path, vdd):
+    time, (enable, idda, iddd) = read_wrdata(path, 3)
+    t_disable = crossing(time, enable, vdd / 2, rising=False)
+    try:
+        crossing(time, enable, vdd / 2, after=t_disable)
+    except MeasureError:
+        pass
+    else:
+        raise MeasureError(f"{path}: EN rises again after the power-down began")
+    begin = time[-1] - POWER_DOWN_WINDOW
+    if begin - t_disable < POWER_DOWN_BEFORE:
+        raise MeasureError(f"{path}: only {1e9 * (begin - t_disable):.3g} ns of power-down before the window")
+    return supply_current(time, [idda, iddd], (begin, time[-1]))
 
 
 def main():
@@ -43,39 +34,27 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     unit = 1 / RATE
     delays, margins, figures = {}, {}, {}
-    for run in RUNS:
-        time, (outp, outn, enable, ready, idda, iddd) = read_wrdata(folder / run, 6)
-        label = run.removeprefix("wake_").removesuffix(".txt")
-        if run == RUNS[0]:
-            window = (time >= POWER_DOWN[0]) & (time <= POWER_DOWN[1])
-            current = -(idda + iddd)
-            figures["i_pd_ua"] = 1e6 * np.trapezoid(current[window], time[window]) / np.ptp(time[window])
-        edges = enables(time, enable, vdd)
-        if len(edges) != 3:
-            raise MeasureError(f"{run}: {len(edges)} enables, expected 3")
-        differential = outp - outn
-        for number, (rise, fall) in enumerate(edges, 1):
-            t_ready = crossing(time, ready, vdd / 2, after=rise)
-            if t_ready > fall:
-                raise MeasureError(f"{run}: READY did not rise in enable {number}")
-            # an even bit index is a lit bit, counted from time zero
-            first = int(np.ceil(rise / unit / 2)) * 2
-            count = int((fall - first * unit) / unit) // 2 * 2 - 2
-            start = first * unit
-            phase = best_phase(time, differential, start + (count - REFERENCE_BITS) * unit, unit, REFERENCE_BITS)
-            bits = [1, 0] * (count // 2)
-            last, swing, high, low = last_unsettled(time, differential, bits, start, unit, phase,
-                                                    reference=REFERENCE_BITS)
-            name = f"{label}_{number}"
-            delays[name] = 1e9 * (t_ready - rise)
-            margins[name] = 1e9 * (t_ready - last)
+    figures["i_pd_ua"] = 1e6 * power_down_current(folder / "wake_pd.txt", vdd)
+    for light in LIGHTS:
+        for phase in PHASES:
+            name = f"{light}_{phase}"
+            path = folder / f"wake_{name}.txt"
+            time, (outp, outn, enable, ready) = read_wrdata(path, 4)
+            t_enable, t_ready = enable_and_ready(time, enable, ready, vdd)
+            delays[name] = 1e9 * (t_ready - t_enable)
             figures[f"t_ready_{name}_ns"] = delays[name]
+            try:
+                margin, swing, high, low = woken(time, outp - outn, t_enable, t_ready, unit)
+            except MeasureError as error:
+                # the other enables and figures are still reported; this margin reads as not measured
+                print(f"{path.name}: no READY margin, {error}")
+                margin = swing = high = low = math.nan
+            margins[name] = 1e9 * margin
             figures[f"margin_{name}_ns"] = margins[name]
             figures[f"swing_{name}_mv"] = 1e3 * swing
             figures[f"one_{name}_mv"] = 1e3 * high
             figures[f"zero_{name}_mv"] = 1e3 * low
-    figures["t_ready_ns"] = worst(delays, "max")[1]
-    figures["ready_margin_ns"] = worst(margins, "min")[1]
+    figures["t_ready_ns"], figures["ready_margin_ns"] = wake_worst(delays, margins)
     report(figures)
 
 

@@ -1,15 +1,16 @@
 BUDRX receive, from power-down to PRBS7 at 1.5 Gb/s and 2 uApp
-* light starts 200 ns after the enable, because the output baseline still settles after READY
+* the light runs from 1 ns and EN rises at 2 ns; the post judges one PRBS7 period and the active
+* power from the first whole bit after READY, so the run ends 46 ns (latest READY) and 130 bits after EN
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/stimuli/prbs7.inc
 
-ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})
-xlight in 0 prbs7_light ilo=0 ihi=2u tstart=200n
+ven en_source 0 pwl(0 0 2n 0 2.05n {vdd})
+xlight in 0 prbs7_light ilo=0 ihi=2u tstart=1n
 
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(en) v(ready) i(vdda_source) i(vddd_source)
-tran 5p 289n 0 5p
+tran 5p 136n 0 10p
 wrdata rx.txt v(outp) v(outn) v(en) v(ready) i(vdda_source) i(vddd_source)
 .endc
 .end

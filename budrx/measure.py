@@ -8,18 +8,23 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path, count):
-    """Read an ngspice wrdata file of `count` vectors that share one scale."""
+def _rows(path, columns):
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error")
             rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError, UserWarning) as error:
         raise MeasureError(f"{path}: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 2 * count:
-        raise MeasureError(f"{path}: expected {2 * count} columns and several rows, got {rows.shape}")
+    if rows.shape[0] < 2 or rows.shape[1] != columns:
+        raise MeasureError(f"{path}: expected {columns} columns and several rows, got {rows.shape}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: values that are not finite")
+    return rows
+
+
+def read_wrdata(path, count):
+    """Read an ngspice wrdata file of `count` vectors that share one scale."""
+    rows = _rows(path, 2 * count)
     scale = rows[:, 0]
     for column in range(2, 2 * count, 2):
         if not np.allclose(rows[:, column], scale, rtol=1e-9, atol=0):
@@ -27,6 +32,18 @@ def read_wrdata(path, count):
     if np.any(np.diff(scale) < 0):
         raise MeasureError(f"{path}: the scale is not monotonic")
     return scale, [rows[:, column] for column in range(1, 2 * count, 2)]
+
+
+def read_ac(path, count):
+    """Read an ngspice wrdata file of `count` complex vectors: frequency, real and imaginary part of each."""
+    rows = _rows(path, 3 * count)
+    scale = rows[:, 0]
+    for column in range(3, 3 * count, 3):
+        if not np.allclose(rows[:, column], scale, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: the vectors do not share one scale")
+    if np.any(scale <= 0) or np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: the frequencies are not positive and rising")
+    return scale, [rows[:, column] + 1j * rows[:, column + 1] for column in range(1, 3 * count, 3)]
 
 
 def prbs7(count, state=0x7F):
@@ -104,11 +121,26 @@ def eye(time, value, bits, start, unit, steps=64, span=1):
     return {"eye": height, "swing": swing, "ratio": height / swing, "phase": phase, "high": high, "low": low}
 
 
+def pattern_phase(time, value, bits, start, unit, steps=64, span=2):
+    """Sampling phase, in bits, that opens a pattern most: mean of its ones less mean of its zeros."""
+    bits = np.array(bits)
+    if set(bits) != {0, 1}:
+        raise MeasureError("the pattern needs ones and zeros")
+    best = None
+    for phase in (np.arange(steps * span) + 0.5) / steps:
+        samples = sample(time, value, start + unit * (np.arange(len(bits)) + phase))
+        opening = samples[bits == 1].mean() - samples[bits == 0].mean()
+        if best is None or opening > best[0]:
+            best = (opening, phase)
+    return best[1]
+
+
 def last_unsettled(time, value, bits, start, unit, phase, tolerance=0.05, reference=20):
     """Time of the last bit whose level lies outside `tolerance` of the settled swing.
 
     The settled levels are the means of the ones and of the zeros among the
-    last `reference` bits. Each bit is sampled at `phase` of its interval and
+    last `reference` bits, and every one of those bits must itself lie within
+    `tolerance` of its level. Each bit is sampled at `phase` of its interval and
     compared with the settled level of its own value, so a baseline that
     still drifts is caught as well as a swing that still grows. Returns the
     sample time of that bit, or `start` when every bit is inside."""
@@ -123,8 +155,110 @@ def last_unsettled(time, value, bits, start, unit, phase, tolerance=0.05, refere
     if swing <= 0:
         raise MeasureError(f"settled swing is not positive ({swing:g})")
     target = np.where(bits == 1, high, low)
-    outside = np.flatnonzero(np.abs(samples - target) > tolerance * swing)
+    error = np.abs(samples - target) / swing
+    if error[-reference:].max() > tolerance:
+        count = int(np.sum(error[-reference:] > tolerance))
+        raise MeasureError(f"{count} of the {reference} reference bits lie outside {tolerance:g} of the settled swing, "
+                           f"up to {error[-reference:].max():.3g} of it")
+    outside = np.flatnonzero(error > tolerance)
     return (instants[outside[-1]] if outside.size else start), swing, high, low
+
+
+def ready_margin(t_ready, t_last):
+    """Time from the last unsettled bit to READY, negative when READY comes first."""
+    return t_ready - t_last
+
+
+def first_whole_bit(instant, start, unit):
+    """Index of the first bit of a pattern from `start` that begins at or after `instant`."""
+    if instant < start:
+        raise MeasureError(f"the pattern starts at {start:g} s, after {instant:g} s")
+    return int(math.ceil((instant - start) / unit - 1e-6))
+
+
+def dark_ratio(low, swing):
+    """Level of the zeros over the settled swing, either sign counted."""
+    if not swing > 0:
+        raise MeasureError(f"settled swing is not positive ({swing:g})")
+    return abs(low) / swing
+
+
+def supply_current(time, currents, window):
+    """Mean current that the supplies deliver over `window`.
+
+    The currents are ngspice's source branch currents, which are negative
+    while a source delivers. A mean that comes out negative means a supply
+    takes current back, which no bench here allows, so it fails."""
+    begin, end = window
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"the window {begin:g} to {end:g} s lies outside the run")
+    total = -np.sum(currents, axis=0)
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate(([begin], time[inside], [end]))
+    mean = np.trapezoid(np.interp(grid, time, total), grid) / (end - begin)
+    if not mean > 0:
+        raise MeasureError(f"the supplies deliver {mean:g} A on average")
+    return float(mean)
+
+
+def supply_power(time, currents, vdd, window):
+    """Mean power from supplies at `vdd` over `window`."""
+    return vdd * supply_current(time, currents, window)
+
+
+def wake_worst(delays, margins):
+    """The latest READY and the least READY margin over the enables.
+
+    A margin that could not be measured (nan) leaves the least margin unknown, so it is nan too."""
+    latest = worst(delays, "max")[1]
+    if not margins or all(map(math.isfinite, margins.values())):
+        return latest, worst(margins, "min")[1]
+    return latest, math.nan
+
+
+def enable_and_ready(time, enable, ready, vdd):
+    """Times at which EN rises and then READY rises, both at half the supply."""
+    t_enable = crossing(time, enable, vdd / 2)
+    return t_enable, crossing(time, ready, vdd / 2, after=t_enable)
+
+
+def received(time, differential, t_ready, light_start, unit, bits=127, available=None):
+    """Eye of `bits` PRBS7 bits from the first whole bit after READY.
+
+    Bit k of the light occupies [light_start + k*unit, light_start + (k+1)*unit).
+    Returns the figures and the window that they were judged over."""
+    first = first_whole_bit(t_ready, light_start, unit)
+    if available is not None and first + bits > available:
+        raise MeasureError(f"the analysis needs bit {first + bits}, past the {available} bits of the stimulus")
+    start = light_start + first * unit
+    result = eye(time, differential, prbs7(first + bits)[first:], start, unit, span=2)
+    figures = {
+        "eye_ratio": result["ratio"],
+        "eye_mv": 1e3 * result["eye"],
+        "swing_mv": 1e3 * result["swing"],
+        "one_mv": 1e3 * result["high"],
+        "zero_mv": 1e3 * result["low"],
+        "dark_ratio": dark_ratio(result["low"], result["swing"]),
+    }
+    return figures, (start, start + bits * unit)
+
+
+def woken(time, differential, t_enable, t_ready, unit, reference=20, tolerance=0.05, span=2):
+    """Settling of a 1010 light, lit on even bits from time zero, after one enable.
+
+    Judges every whole bit from EN to the end of the run. The last
+    `reference` bits set the settled levels and must lie wholly after READY.
+    Returns the READY margin, swing, one and zero levels."""
+    first = first_whole_bit(t_enable, 0.0, unit)
+    end = int(math.floor(time[-1] / unit + 1e-6)) - span
+    if (end - reference) * unit < t_ready:
+        raise MeasureError(f"the run ends {1e9 * (time[-1] - t_ready):.3g} ns after READY, "
+                           f"too soon for {reference} reference bits")
+    bits = [1 - index % 2 for index in range(first, end)]
+    phase = pattern_phase(time, differential, bits[-reference:], (end - reference) * unit, unit, span=span)
+    t_last, swing, high, low = last_unsettled(time, differential, bits, first * unit, unit, phase,
+                                              tolerance=tolerance, reference=reference)
+    return ready_margin(t_ready, t_last), swing, high, low
 
 
 def noise_average(frequency, density, low, high):
@@ -142,9 +276,39 @@ def noise_average(frequency, density, low, high):
 
 
 def noise_integrated(frequency, density, high):
+    """rms of a noise density integrated from its first frequency to `high`."""
     frequency = np.asarray(frequency, dtype=float)
-    inside = frequency <= high
-    return math.sqrt(np.trapezoid(np.asarray(density)[inside] ** 2, frequency[inside]))
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("the noise density is empty or not finite")
+    if frequency[0] >= high or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the density covers {frequency[0]:g} to {frequency[-1]:g} Hz, not up to {high:g}")
+    inside = frequency < high
+    grid = np.concatenate((frequency[inside], [high]))
+    return math.sqrt(np.trapezoid(np.interp(grid, frequency, density ** 2), grid))
+
+
+def noise_ratio(whole, core):
+    """Noise of the whole front end over the core's, both referred to the input."""
+    if not (whole > 0 and core > 0):
+        raise MeasureError(f"noise averages must be positive ({whole:g}, {core:g})")
+    return whole / core
+
+
+def referred_to_input(frequency, output_per_source, transimpedance, at):
+    """Output per unit of a source, over the transimpedance, at the frequencies `at` (log interpolation)."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(output_per_source, dtype=complex))
+    transimpedance = np.abs(np.asarray(transimpedance, dtype=complex))
+    if frequency.size < 2 or not np.all(np.isfinite(gain)) or not np.all(np.isfinite(transimpedance)):
+        raise MeasureError("the responses are empty or not finite")
+    if np.any(transimpedance <= 0):
+        raise MeasureError("the transimpedance is zero somewhere")
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.min() < frequency[0] * (1 - 1e-6) or at.max() > frequency[-1] * (1 + 1e-6):
+        raise MeasureError(f"the responses cover {frequency[0]:g} to {frequency[-1]:g} Hz, not {at.min():g} to {at.max():g}")
+    ratio = np.log(gain / transimpedance)
+    return np.exp(np.interp(np.log(at), np.log(frequency), ratio))
 
 
 def double_injection(voltage, current):
@@ -197,3 +361,20 @@ def worst(figures, sense):
 def report(figures):
     for name, figure in figures.items():
         print(f"{name} = {figure:.6g}")
+
+
+def final_value(time, value, span, tolerance):
+    """Mean of the last `span` seconds of a run, which must drift by no more than `tolerance` over them."""
+    if time[-1] - time[0] <= span:
+        raise MeasureError(f"the run is shorter than {span:g} s")
+    tail = value[time >= time[-1] - span]
+    if np.ptp(tail) > tolerance:
+        raise MeasureError(f"still moving by {np.ptp(tail):g} over the last {span:g} s")
+    return float(np.mean(tail))
+
+
+def last_outside(time, value, final, band, after):
+    """Last time after `after` at which `value` lies more than `band` from `final`, or `after` if never."""
+    window = time >= after
+    outside = np.flatnonzero(np.abs(value[window] - final) > band)
+    return float(time[window][outside[-1]]) if outside.size else float(after)

@@ -1,37 +1,23 @@
 .subckt buffer VDDA VSS X XR OUTP OUTN IBUF EN_A FC
 
 * control complements
-* minimum size, they drive switch gates only
 xeninvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xeninvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xfcinvp fcb FC VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xfcinvn fcb FC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* fcb turns the tail short's dummies on as FC turns the short off
+xfcinvp fcb FC VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xfcinvn fcb FC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * local bias
-* 50 uA at 7.5 uA/um like the tia's diodes, short for little channel charge on the
-* boost units, whose turn-off lands on IBUF
-xpdiode IBUF IBUF VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+* 200 uA at 7.5 uA/um like the tia's diodes
+xpdiode IBUF IBUF VDDA VDDA sg13_lv_pmos w=26.4u l=0.2u ng=8
 * pulls the pmos gates to VDDA in power-down
 xpoff IBUF EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-* 1:1 copy of the local diode, its series switch stacks with it in power-down
+* a quarter of the local diode, 50 uA; its series switch stacks with it in power-down
 xpmirror mirror IBUF VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
 xpmswitch diode enb mirror VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 * one unit of the tail, 50 uA, on a footer like each of the tail's units
 xndiode diode diode foot_diode VSS sg13_lv_nmos w=3u l=0.5u ng=1
 xnfoot foot_diode EN_A VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1
-
-* boost units
-* While FC is high the bias block sends 200 uA, so the local diode gets three more
-* units and keeps its voltage. The pass switch opens early in FC's fall, before the
-* pull-up, and has a half-size dummy. The mirror stays at 50 uA, which slews the
-* tail gate within 10 ns at ss_cold.
-xpdiode1 IBUF pboost VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpdiode2 IBUF pboost VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpdiode3 IBUF pboost VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpbpass IBUF FC pboost VSS sg13_lv_nmos w=8u l=0.13u ng=1
-xpbdummy IBUF fcb IBUF VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* wide, so the three units stop as fast as the bias block's extra sinks do
-xpboff pboost FC VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
 
 * tail gate filter
 * 14 kOhm, with the tail's own gate cap a corner near 10 MHz

@@ -3,29 +3,23 @@
 * control complements
 xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xfcp fcb FC VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-xfcn fcb FC VSS VSS sg13_lv_nmos w=1u l=0.13u
+* fcb drives about 60 um of switch and dummy gate, and must turn the dummies on as
+* FC turns the switches off
+xfcp fcb FC VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xfcn fcb FC VSS VSS sg13_lv_nmos w=4u l=0.13u
 * a copy of FC one gate later, so the level-shift boost drops after its filter short opens
 xfdp fcd fcb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xfdn fcd fcb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * injection diode
-* 50 uA at 7.5 uA/um, the length of the mirrors it feeds
-xpd1 ITIA ITIA VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+* 200 uA at 7.5 uA/um, the length of the mirrors it feeds
+xpd1 ITIA ITIA VDDA VDDA sg13_lv_pmos w=26.4u l=0.2u ng=8
 xpd1off ITIA EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-* Three more units while FC is high, when the line carries 200 uA, so the
-* diode's density and the gate it makes are the same during FC as after it.
-* Their gates are switched straight from FC, with a wide pull-up, so they stop
-* together with the bias block's extra sinks.
-xpd1a ITIA pb1 VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpd1b ITIA pb1 VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpd1c ITIA pb1 VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpass1 ITIA FC pb1 VSS sg13_lv_nmos w=8u l=0.13u
-xpassd1 ITIA fcb ITIA VSS sg13_lv_nmos w=4u l=0.13u
-xpoff1 pb1 FC VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
 
 * injection gate filter
-* 10 kOhm and 0.3 pF beside about 0.45 pF of gates in core and replica, corner near 20 MHz
+* 10 kOhm and 1.8 pF, corner near 8 MHz. The cap is large because X couples into
+* these gates through I1 and I2 and the damping that it gives costs bandwidth at
+* ss_hot, and because the gates must follow supply ripple at 100 MHz.
 xrf1 ITIA GP1 VSS rsil w=0.5u l=715u
 xcf1 GP1 VDDA cap_cmim w=34.6u l=34.6u
 xof1 GP1 EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
@@ -36,14 +30,8 @@ xdf1n GP1 fcb GP1 VSS sg13_lv_nmos w=8u l=0.13u
 xdf1p GP1 FC GP1 VDDA sg13_lv_pmos w=8u l=0.13u
 
 * bias diode
-xpdb IREP IREP VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
+xpdb IREP IREP VDDA VDDA sg13_lv_pmos w=26.4u l=0.2u ng=8
 xpdboff IREP EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-xpdba IREP pbb VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpdbb IREP pbb VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpdbc IREP pbb VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
-xpassb IREP FC pbb VSS sg13_lv_nmos w=8u l=0.13u
-xpassdb IREP fcb IREP VSS sg13_lv_nmos w=4u l=0.13u
-xpoffb pbb FC VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
 
 * bias gate filter
 * for IB, the cascode branch and the level-shift generator

@@ -12,19 +12,20 @@ build/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl
 build/sequencer.spice: build/sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py build/sequencer.json $(SEQUENCER_CELLS) $@
 
+# kit cell models, which the RTL bench needs too for the clock gates and the latch
+SEQUENCER_MODELS ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+SEQUENCER_PRIMITIVES ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+
 build/sequencer_tb.vvp: rtl/sequencer.sv rtl/sequencer_tb.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv rtl/sequencer_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -o $@ rtl/sequencer.sv rtl/sequencer_tb.sv $(SEQUENCER_MODELS) $(SEQUENCER_PRIMITIVES)
 
 # vvp exits non-zero on $$fatal; the grep also catches a run that ends early
 logic-bench: build/sequencer_tb.vvp
 	vvp -n build/sequencer_tb.vvp > build/sequencer_tb.log; status=$$?; cat build/sequencer_tb.log; \
 	  test $$status -eq 0 && grep -q '^failures = 0$$' build/sequencer_tb.log
 
-# reset test on the synthesised netlist with the kit's cell models
-SEQUENCER_MODELS ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
-SEQUENCER_PRIMITIVES ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
-
+# reset test on the synthesised netlist
 build/sequencer_reset_tb.vvp: build/sequencer.json rtl/sequencer_reset_tb.sv
 	iverilog -g2012 -o $@ -DFUNCTIONAL build/sequencer_netlist.v $(SEQUENCER_MODELS) $(SEQUENCER_PRIMITIVES) rtl/sequencer_reset_tb.sv
 

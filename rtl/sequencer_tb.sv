@@ -3,8 +3,13 @@
 module sequencer_tb;
 
   localparam realtime PERIOD = 10.0;
-  localparam realtime READY_MIN = 25.0;
-  localparam realtime READY_MAX = 41.0;
+  localparam realtime FIRST_RISE = 5.0;
+  localparam realtime COUNT = 4 * PERIOD;
+  localparam realtime FC_TO_READY = PERIOD;
+  localparam realtime LONGEST_HALF = 0.55 * PERIOD;
+  localparam realtime READY_MIN = COUNT;
+  localparam realtime READY_MAX = COUNT + LONGEST_HALF;
+  localparam realtime TOLERANCE = 0.002;
 
   logic clk = 1'b0;
   logic en;
@@ -13,12 +18,27 @@ module sequencer_tb;
   int failures = 0;
   int fc_falls = 0;
   int ready_rises = 0;
+  realtime high_time = PERIOD / 2;
+  realtime last_rise;
   realtime enable_time, fc_fall_time, ready_time;
+  realtime ready_earliest, ready_latest, fc_earliest, fc_latest;
+  realtime earliest_phase, latest_phase;
 
   sequencer dut (.clk, .en, .en_a, .fc, .ready);
 
-  // rising edges at 5, 15, 25 ns and so on
-  always #(PERIOD / 2) clk = ~clk;
+  // rising edges at 5, 15, 25 ns and so on, falling edges high_time later
+  initial begin
+    realtime high;
+    #(FIRST_RISE);
+    forever begin
+      high = high_time;
+      last_rise = $realtime;
+      clk = 1'b1;
+      #(high);
+      clk = 1'b0;
+      #(PERIOD - high);
+    end
+  end
 
   always @(negedge fc) if (en) begin
     fc_falls++;
@@ -44,12 +64,17 @@ module sequencer_tb;
     end
   endtask
 
+  function automatic bit cleared();
+    return !fc && !ready && !en_a && !dut.low_seen
+           && dut.rising_count === '0 && dut.falling_count === '0;
+  endfunction
+
   task automatic power_down(input realtime duration);
     en = 1'b0;
     #0.001;
-    expect_true(!fc && !ready && !en_a, "fc, ready and en_a fall with en");
+    expect_true(cleared(), "fc, ready, en_a and every stage fall with en");
     #(duration - 0.001);
-    expect_true(!fc && !ready && !en_a, "fc, ready and en_a stay low in power-down");
+    expect_true(cleared(), "fc, ready, en_a and every stage stay low in power-down");
   endtask
 
   task automatic enable_now();
@@ -70,49 +95,95 @@ module sequencer_tb;
     enable_now();
   endtask
 
-  task automatic check_wake(input string label);
-    realtime ready_delay;
+  // time from en to the first clock edge of either kind
+  function automatic realtime first_edge(input realtime phase);
+    if (high_time - phase >= TOLERANCE)
+      return high_time - phase;
+    return PERIOD - phase;
+  endfunction
+
+  // an en on an edge may take that edge
+  function automatic bit on_edge(input realtime phase);
+    return phase < TOLERANCE || (phase > high_time - TOLERANCE && phase < high_time + TOLERANCE);
+  endfunction
+
+  task automatic check_wake(input string label, input bit report);
+    realtime phase, ready_delay, fc_delay, expected;
+    bit in_time;
+    phase = enable_time - last_rise;
+    expected = COUNT + first_edge(phase);
     #(READY_MAX + 2 * PERIOD);
     ready_delay = ready_time - enable_time;
-    $display("%-22s fc falls %6.2f ns, ready %6.2f ns after en", label,
-             fc_fall_time - enable_time, ready_delay);
+    fc_delay = fc_fall_time - enable_time;
+    if (report)
+      $display("%-30s fc falls %6.2f ns, ready %6.2f ns after en", label, fc_delay, ready_delay);
     expect_true(fc_falls == 1 && ready_rises == 1, "one fc fall and one ready rise per enable");
     expect_true(ready && !fc, "ready held and fc low while enabled");
-    expect_true(ready_delay >= READY_MIN && ready_delay <= READY_MAX, "ready 25 to 41 ns after en");
-    expect_true(ready_time - fc_fall_time >= PERIOD - 0.001, "ready at least one period after fc falls");
+    expect_true(ready_delay >= READY_MIN - TOLERANCE && ready_delay <= READY_MAX + TOLERANCE,
+                $sformatf("ready %0.3f ns after en, outside %0.1f to %0.1f ns", ready_delay, READY_MIN, READY_MAX));
+    in_time = ready_delay > expected - TOLERANCE && ready_delay < expected + TOLERANCE;
+    if (on_edge(phase))
+      in_time |= ready_delay > COUNT - TOLERANCE && ready_delay < COUNT + TOLERANCE;
+    expect_true(in_time, $sformatf("ready %0.3f ns after en, not at the first edge plus the count (%0.3f ns)",
+                                   ready_delay, expected));
+    expect_true(ready_delay - fc_delay > FC_TO_READY - TOLERANCE && ready_delay - fc_delay < FC_TO_READY + TOLERANCE,
+                "ready one period after fc falls");
+    if (ready_delay < ready_earliest) begin
+      ready_earliest = ready_delay;
+      fc_earliest = fc_delay;
+      earliest_phase = phase;
+    end
+    if (ready_delay > ready_latest) begin
+      ready_latest = ready_delay;
+      fc_latest = fc_delay;
+      latest_phase = phase;
+    end
   endtask
 
-  realtime named_phases[6] = '{0.05, PERIOD - 0.1, PERIOD / 2 - 0.05, 0.0, PERIOD / 2, PERIOD / 2 + 0.05};
-  realtime abort_times[4] = '{3.0, 14.0, 22.0, 33.0};
+  realtime duties[2] = '{0.45, 0.55};
+  realtime abort_times[5] = '{3.0, 14.0, 22.0, 33.0, 39.5};
 
   initial begin
     realtime phase;
+    realtime named_phases[6];
 
     power_down(3 * PERIOD);
 
-    // just after a rising edge, 0.1 ns before one, just before a falling edge, and on both edges
-    foreach (named_phases[i]) begin
-      enable_at(named_phases[i]);
-      check_wake($sformatf("en %0.2f ns after clk", named_phases[i]));
-      power_down(2 * PERIOD);
-    end
+    foreach (duties[d]) begin
+      high_time = duties[d] * PERIOD;
+      #(PERIOD);
+      ready_earliest = 1e9;
+      ready_latest = -1.0;
+      $display("duty cycle %0.0f%%", 100 * duties[d]);
 
-    // every phase of the clock
-    for (int step = 0; step < 40; step++) begin
-      phase = step * PERIOD / 40;
-      enable_at(phase);
-      check_wake($sformatf("en %0.2f ns after clk", phase));
-      power_down(PERIOD + step * 0.37);
-    end
+      // on the rising edge, just after it, 0.1 ns before the next, and before, on and after the falling edge
+      named_phases = '{0.0, 0.05, PERIOD - 0.1, high_time - 0.05, high_time, high_time + 0.05};
+      foreach (named_phases[i]) begin
+        enable_at(named_phases[i]);
+        check_wake($sformatf("  en %0.2f ns after clk rises", named_phases[i]), 1);
+        power_down(2 * PERIOD);
+      end
 
-    // en dropped before ready, then a short power-down and a new count
-    foreach (abort_times[i]) begin
-      enable_at(1.3 * i);
-      #(abort_times[i]);
-      power_down(0.7 + i);
-      enable_now();
-      check_wake($sformatf("re-enable after %0.0f ns", abort_times[i]));
-      power_down(PERIOD);
+      // every phase of the clock
+      for (int step = 0; step < 40; step++) begin
+        phase = step * PERIOD / 40;
+        enable_at(phase);
+        check_wake("", 0);
+        power_down(PERIOD + step * 0.37);
+      end
+      $display("  all phases: ready %0.2f to %0.2f ns (en %0.2f and %0.2f ns after clk rises), fc falls %0.2f to %0.2f ns",
+               ready_earliest, ready_latest, earliest_phase, latest_phase, fc_earliest, fc_latest);
+
+      // en dropped before ready, then a short power-down and a new count
+      foreach (abort_times[i]) begin
+        enable_at(1.3 * i);
+        #(abort_times[i]);
+        expect_true(!ready, "no ready before the count ends");
+        power_down(0.7 + i);
+        enable_now();
+        check_wake($sformatf("  re-enable after %0.1f ns", abort_times[i]), 1);
+        power_down(PERIOD);
+      end
     end
 
     $display("failures = %0d", failures);

@@ -51,3 +51,20 @@ def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(4, 6, 100)
     with pytest.raises(MeasureError):
         phase_margin(frequency, 100 / (1 + 1j * frequency / 1e8))
+
+
+def two_crossings(first, second):
+    """A loop that falls through one at 1 MHz with phase margin `first`, rises, and falls through again at 100 MHz."""
+    frequency = np.logspace(5, 9, 401)
+    decade = np.log10(frequency)
+    magnitude = 10 ** np.interp(decade, [5, 6, 7, 8, 9], [1, 0, -0.5, 0, -1])
+    phase = np.interp(decade, [5, 6, 7, 8, 9], [-90, first - 180, -100, second - 180, -200])
+    return frequency, magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 30.0), (30.0, 60.0)])
+def test_phase_margin_of_two_crossings_is_the_least(first, second):
+    frequency, loop = two_crossings(first, second)
+    margin, crossing = phase_margin(frequency, loop)
+    assert margin == pytest.approx(min(first, second), abs=0.5)
+    assert crossing == pytest.approx(1e6 if first < second else 1e8, rel=0.02)

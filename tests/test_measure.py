@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from budrx.measure import (MeasureError, crossing, eye, last_unsettled, noise_average, prbs7,
-                           read_wrdata, worst)
+from budrx.measure import (MeasureError, crossing, eye, last_unsettled, noise_average, noise_integrated, noise_ratio,
+                           prbs7, read_ac, read_wrdata, referred_to_input, worst)
 
 UNIT = 1 / 1.5e9
 
@@ -113,6 +113,78 @@ def test_noise_average_needs_the_whole_band():
     frequency = np.logspace(7, 8.5, 100)
     with pytest.raises(MeasureError):
         noise_average(frequency, np.ones_like(frequency), 1e7, 1e9)
+
+
+def test_noise_integrated_flat():
+    frequency = np.logspace(6, 10, 401)
+    density = np.full_like(frequency, 5e-12)
+    assert noise_integrated(frequency, density, 1e9) == pytest.approx(5e-12 * math.sqrt(1e9 - 1e6), rel=1e-9)
+
+
+def test_noise_integrated_stops_at_its_limit():
+    frequency = np.logspace(6, 10, 401)
+    density = np.where(frequency <= 1e9, 5e-12, 50e-12)
+    assert noise_integrated(frequency, density, 1e9) == pytest.approx(5e-12 * math.sqrt(1e9 - 1e6), rel=1e-3)
+
+
+def test_noise_integrated_needs_the_upper_limit():
+    frequency = np.logspace(6, 8.5, 100)
+    with pytest.raises(MeasureError):
+        noise_integrated(frequency, np.full_like(frequency, 5e-12), 1e9)
+
+
+def test_noise_ratio():
+    assert noise_ratio(6.9, 6.0) == pytest.approx(1.15)
+    with pytest.raises(MeasureError):
+        noise_ratio(6.9, 0.0)
+
+
+def test_referred_to_input():
+    frequency = np.logspace(6, 10, 201)
+    transimpedance = 2000 / (1 + 1j * frequency / 1e9)
+    supply = 0.2 * (1j * frequency / 1e8) / (1 + 1j * frequency / 1e9)
+    ripple = referred_to_input(frequency, supply, transimpedance, [1e7, 1e8, 1e9])
+    assert ripple == pytest.approx([1e-5, 1e-4, 1e-3], rel=1e-6)
+
+
+def test_referred_to_input_between_points():
+    frequency = np.array([1e6, 1e7, 1e8, 1e9])
+    ripple = referred_to_input(frequency, 1e-3 * frequency / 1e6, np.full(4, 1000.0), [3e7])
+    assert ripple == pytest.approx([3e-5], rel=1e-9)
+
+
+@pytest.mark.parametrize("at", [[1e5], [2e10]])
+def test_referred_to_input_refuses_a_frequency_outside(at):
+    frequency = np.logspace(6, 10, 41)
+    with pytest.raises(MeasureError):
+        referred_to_input(frequency, np.ones(41), np.ones(41), at)
+
+
+def test_referred_to_input_refuses_a_zero_transimpedance():
+    frequency = np.logspace(6, 10, 41)
+    with pytest.raises(MeasureError):
+        referred_to_input(frequency, np.ones(41), np.zeros(41), [1e8])
+
+
+def test_read_ac(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e6 1 2\n1e7 3 -4\n")
+    frequency, (value,) = read_ac(path, 1)
+    assert list(frequency) == [1e6, 1e7] and list(value) == [1 + 2j, 3 - 4j]
+
+
+@pytest.mark.parametrize("text", ["", "1e6 1\n1e7 3\n", "1e6 1 nan\n1e7 3 4\n", "1e7 1 2\n1e6 3 4\n",
+                                  "frequency re im\n1 2 3\n"])
+def test_read_ac_refuses_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_ac(path, 1)
+
+
+def test_read_ac_refuses_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_ac(tmp_path / "absent.txt", 1)
 
 
 @pytest.mark.parametrize("figures", [{"tt": 1.0, "ss_hot": 2.0}, {"ss_hot": 2.0, "tt": 1.0}])

@@ -28,3 +28,19 @@ def test_shares_refuse_a_file_without_total(tmp_path):
 def test_shares_refuse_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         shares(tmp_path / "absent.txt", 10.0)
+
+
+def test_shares_leave_out_a_switch_that_reports_nan(tmp_path):
+    path = tmp_path / "shares.txt"
+    text = (CASES / "noise_shares.txt").read_text()
+    path.write_text(text + "onoise_total_n.xfrontend.xbias.xswitch.nsg13_lv_nmos = nan\n")
+    found = shares(path, 10.0)
+    assert list(found) == ["share_xtia_xcore_xils_pa", "share_xtia_xcore_xrf_pa"]
+    assert found["share_xtia_xcore_xils_pa"] == pytest.approx(8.0)
+
+
+def test_shares_refuse_a_total_that_is_not_finite(tmp_path):
+    path = tmp_path / "shares.txt"
+    path.write_text("onoise_total = nan\nonoise_total_n.xfrontend.xtia.xcore.xrf.nr1 = 3.0e-04\n")
+    with pytest.raises(MeasureError):
+        shares(path, 10.0)
