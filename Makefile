@@ -85,5 +85,5 @@ layout drc lvs pex model compare:
 
 # crossings of the ranges, outside CI; the table is recorded in runs/crossings.md
 crossings: sequencer stimuli
-	signoff run runs/crossings.toml --only spec || true
+	signoff run runs/crossings.toml --only spec -j 4 || true
 	cp build/signoff/crossings/spec/table.md runs/crossings.md

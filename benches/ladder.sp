@@ -12,7 +12,7 @@ let outr_v = v(xfrontend.xtia.xreplica.outr)
 let m1_drain_v = v(xfrontend.xtia.xcore.d1)
 let m3_drain_v = v(xfrontend.xtia.xcore.d3)
 let tail_v = v(xfrontend.xbuffer.tail)
-let vls_v = v(xfrontend.xtia.vls)
+let vls_v = v(xfrontend.xtia.xbias.vls)
 print in_v out_v x_v y_v xr_v outr_v m1_drain_v m3_drain_v tail_v vls_v
 .endc
 .end

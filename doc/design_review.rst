@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the plan. Figures are from the schematic, from the sign-off run of ``signoff run signoff/budrx.toml`` unless another run is named, and "every corner" means tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round. Figures are from the schematic. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -18,94 +18,178 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - OUT carries RF and its wiring only, and the buffer reads X.
      - stab (mirror_loop_gain, peak over frequency of the loop cut at M3's gate), every corner
-     - 0.26 at worst (tt); met.
+     - 0.28 at most (tt), hand runs of stab at every corner; met.
    * - 2
      - The replica oscillates through its loads, and its noise reaches the differential output.
      - serious
-     - The buffer reads XR through a 30 ns low-pass that FC shorts. The servo senses OUTR with one small gate. A 0.43 pF cap_cmim on YR makes YR the dominant node of the replica's FVF loop, which had 26 to 36 degrees without it.
-     - stab (replica_tia, replica_fvf, servo), eye and rx, every corner
-     - Replica loops 56 degrees or more, servo 82 degrees or more; eye met. The replica's noise at the buffer output is not printed yet.
+     - A K = 2 replica scaled exactly, with no servo gate on OUTR and half the buffer pair's gate as a cap on XR. The reference follows XR through a fixed 0.5 kOhm and 0.6 pF low-pass.
+     - stab (replica_tia, replica_fvf), every corner; noise prints the whole front end's noise
+     - Replica loops keep at least 57 degrees. The whole front end's noise is 1.24 to 1.46 times the core's (noise, hand runs at every corner), over the 1.15 budget; see design notes, Noise.
    * - 3
      - Phase margin under 45 degrees at N·R/RF = 0.45.
      - serious
      - N = 2 and N·R/RF = 0.28; C_X counted from the device widths.
      - stab (pm_min_deg), every corner; the ff and wcs crossing outside CI
-     - Least margin 50.1 degrees (core FVF loop, ff_cold); core TIA loop 65.7 degrees or more. The FVF loop crosses only about two times above the TIA loop, not five. The crossings run (make crossings) met every row at ff with worst-case passives at 0 C, with 50.1 degrees.
+     - Least margin 57 degrees (core FVF loop, ff_cold), hand runs of stab at every corner.
    * - 4
      - Long-channel M3 and M4 make the FVF too slow; short ones make the mirror ratio drift with drain voltage.
      - serious
-     - Short-channel M3 and M4, with the cascode M3C.
+     - Short-channel M3 and M4, with the cascode M3C; IB at 50 uA for a faster FVF.
      - stab (core_fvf, mirror_loop_gain), every corner
-     - Core FVF margin 50.1 degrees or more. M3's drain still sits 112 mV below to 80 mV above OUT over the corners (DC runs of the tia), so the cascode bias does not yet track OUT.
+     - Core FVF margin 57 degrees or more. M3's drain sits 133 mV below (ss_cold) to 105 mV above (ff_hot) OUT (ladder, hand runs), so the cascode bias does not track OUT.
    * - 5
      - A PMOS buffer pair has no input range at ss_cold.
      - serious
-     - NMOS pair on X and XR.
+     - NMOS pair on X and the reference.
      - eye, every corner; the fs crossing outside CI
-     - Eye 0.845 or more. X sits at 0.52 V at ff_hot, below the 0.75 to 0.9 V of the plan, because the output target was lowered for bandwidth; the eye still passes there.
+     - Tail at least 0.18 V (ladder, hand runs at every corner); eye in the sign-off run.
    * - 6
      - A clocked synchroniser draws more than 5 uA in power-down.
      - serious
-     - CLK is gated by EN in one AND cell at the pin; synthesis asserts that structure.
+     - CLK is gated by EN in kit cells at the pin; synthesis asserts that no other cell sees CLK.
      - wake (i_pd_ua), every corner
-     - 2.65 uA at ff_hot; met.
+     - 0.015 uA (ss_cold) to 2.0 uA (ff_hot) in the wake bench; the sequencer alone 0.41 uA at ff_hot, over its 0.3 uA budget (design notes).
    * - 7
      - READY comes one clock edge late, past 50 ns.
      - serious
-     - No clock gate on the counter; FC ends at the first counted edge and READY rises at the next.
-     - wake (t_ready_ns), every corner; logic bench with enables at 40 clock phases
-     - 30.6 ns at worst (ss_cold); logic bench 0 failures.
+     - A count of both clock edges with a latch against the runt; READY 40 ns after the first counted edge.
+     - wake (t_ready_ns), every corner; logic bench at 40 phases and 45% and 55% duty
+     - READY 41.1 to 46.0 ns after EN (wake, every corner); 40.05 to 45.50 ns in the logic bench, 0 failures.
    * - 8
      - A wake bench with no light passes an early READY.
      - serious
-     - The wake bench runs 1010 light at 2 and 20 uApp through three enables, and judges every bit against the settled levels.
-     - wake (ready_margin_ns), every corner; pytest of the measure on drifting and growing exponentials
-     - Measure built and tested. The row fails by 43 ns at every corner and is pending.
+     - 1010 light at 2 and 20 uApp; every bit judged against the settled level of its own value.
+     - wake (ready_margin_ns), every corner; pytest of the measure
+     - Margin at least 6.7 ns (wake, every corner).
    * - 9
      - The noise margin is thin once copied noise, R's noise and the servo are counted.
      - minor
-     - N = 2; the level shift split into a fixed rsil and a small servo-driven PMOS; the core's ILS gate filtered at about 10 MHz.
+     - One degenerated level-shift source with 0.25 V or more across its rsil; no servo; shared gate lines behind large filter caps.
      - noise, every corner
-     - 6.79 pA/rtHz at worst (ff_cold); met. The bench prints the five largest shares: at tt ILS 2.95, RF 2.64, MF 2.06, IB 1.98 and the fixed level-shift rsil 1.72 pA/rtHz (noise, tt).
+     - 5.4 to 6.1 pA/rtHz (noise, hand runs at every corner).
    * - 10
      - Transimpedance at ff_cold holds by only 0.1 to 0.4 dB.
      - minor
-     - RF about 1.87 kOhm with more open-loop gain, M3 cascoded.
+     - RF 1.74 kOhm with more open-loop gain, M3 cascoded.
      - ac (zt_dbohm), every corner
-     - 62.69 dBOhm at ff_cold; met by 0.7 dB.
+     - 62.9 dBOhm at ff_cold (ac, hand run); met by 0.9 dB.
    * - 11
      - Buffer bandwidth and gain budgets disagree.
      - minor
-     - RL 360 Ohm; the pair narrowed to 60 um for the tia's bandwidth, so the gain is 1.8 to 2.4.
+     - RL 360 Ohm; the pair at 60 um for the tia's bandwidth, so the gain is 1.9 to 2.4.
      - eye, every corner; ac prints the buffer's gain (buffer_gain_db)
-     - Eye met; buffer gain 5.3 dB at ff_cold, under the plan's 2.
+     - Buffer gain 6.0 to 7.5 dB (ac, hand runs).
    * - 12
      - The power margin is thin.
      - minor
-     - Budgeted R's current at typical; IB kept small.
+     - R's current budgeted at typical; IB kept at 50 uA.
      - rx (p_active_mw), tt
-     - 6.73 mW; met.
+     - About 8.0 mW at tt from the front end's supply current (operating point, hand run); rx in the sign-off run.
    * - 13
      - The CI time is unproven.
      - minor
-     - Offset runs without the sequencer; one bench timing at one corner is recorded.
+     - Offset runs without the sequencer; each bench's wall time at one corner is recorded.
      - the wall time of the sign-off run
-     - The whole sign-off run took 10 min 33 s on 8 cores. At tt, within that run: ac and noise 1 s, stab 9 s, eye 163 s, rx 155 s, wake 461 s, each offset sample under 1 s, the logic bench 1 s.
+     - Wake 7 min at one corner; the whole CI time is in the closing note.
    * - 14
      - A READY check on bit swing alone misses a baseline that is still settling.
      - serious
-     - Each bit's level is compared with the settled level of its own value, high and low, within 5% of the settled swing, at 2 and 20 uApp.
+     - Each bit's level is compared with the settled level of its own value, high and low.
      - wake (ready_margin_ns); pytest on a drifting baseline
-     - The measure catches exactly this: the baseline is still moving when READY rises, and the row is pending.
+     - Met (see 8).
    * - 15
      - The wake bench never runs the phase with the earliest READY and the shortest fast charge.
      - serious
-     - A third enable 1 ns before a falling clock edge, whose runt the first flip-flop takes.
+     - Enables 0.5 ns before a rising edge, on it, and 0.25 ns before it.
      - wake (t_ready_ns, ready_margin_ns)
-     - READY 26.3 ns after that enable at tt. Fast-charge settling within 15 ns is not met (pending with ready_safe).
+     - READY 41.1 ns after the earliest enable (wake, ss_cold).
    * - 16
      - The differential output does not cross zero, and its user is not told.
      - minor
-     - Unipolar photocurrent in every bench; both output levels printed (one_mv, zero_mv); the README's ports state the threshold at half the swing.
-     - eye, rx and wake print one_mv and zero_mv
-     - Dark level 0.1 to 15.7 mV against a swing of 49 to 112 mV in the eye bench.
+     - Unipolar photocurrent in every bench; both output levels printed; the README states the threshold at half the swing.
+     - eye, rx and wake print one_mv and zero_mv; dark_level row
+     - Dark level 0.09 to 0.13 mV with no light (operating point, every corner).
+   * - 17
+     - The reference path holds a start-up error for 100 to 300 ns.
+     - serious
+     - Shared gate lines, an open-loop level-shift generator, an exact K = 2 replica and a fixed reference filter with no switch.
+     - wake (ready_margin_ns), every corner; settle bench and the wake budget in the design notes
+     - Output inside 0.36 mV from 33.3 ns (ss_cold) and 34.4 ns (ss_hot) after EN (settle).
+   * - 18
+     - Supply ripple reaches the output almost unrejected.
+     - serious
+     - Degenerated level-shift sources referred to VDDA, narrow rsils scaled like the rest, a reference that follows XR to 450 MHz.
+     - psrr (project row, at most 50 uA/V at 100 MHz), every corner
+     - 19 to 36 uA/V at 100 MHz (psrr, hand runs at every corner).
+   * - 19
+     - The bias block has no fast-charge path.
+     - serious
+     - The reference stays live in power-down; the lines run at 200 uA whenever enabled into diodes four units wide; FC shorts every gate filter with dummies.
+     - settle; wake
+     - Bias line steps at FC fall 0.1 to 0.2 mV (settle, ss_cold and ss_hot).
+   * - 20
+     - The wake bench starts from part-charged nodes, misses a phase and reads its window's edge.
+     - serious
+     - Each enable in its own transient from the power-down operating point; three phases; the measure fails when its reference bits are unsettled; power-down current late in 640 ns of power-down; as_printed.
+     - wake, every corner; pytest
+     - i_pd_ua of 0.015 uA at ss_cold is read as printed (wake, ss_cold).
+   * - 21
+     - The eye and receive benches skip the wake by waiting.
+     - serious
+     - Light from 1 ns, EN at 2 ns, one PRBS7 period judged from the first whole bit after READY.
+     - eye and rx, every corner
+     - Eye in the sign-off run.
+   * - 22
+     - Bandwidth and noise leave no margin for the drawn core.
+     - serious
+     - Targets of 1.10 GHz at ss_hot, 62.5 dBOhm and 6.3 pA/rtHz at every corner.
+     - ac and noise, every corner
+     - 62.9 dBOhm and 6.1 pA/rtHz at worst are reached; bandwidth 1.05 GHz at ss_hot is 4.5% short (design notes).
+   * - 23
+     - Offset and dark level exceed the 2 uApp signal.
+     - serious
+     - Shared bias lines, exact replica ratios; each pair's share analysed.
+     - offset (stretch), dark level printed by rx and wake
+     - Dark level 0.1 mV; offset sigma 11.3 mV of 30 samples at tt (hand run), stretch row missed.
+   * - 24
+     - Slips in the post scripts pass the tests.
+     - serious
+     - Every computation moved into budrx.measure with tests of known answer.
+     - pytest
+     - 38 of 39 one-line slips fail pytest; the one that passes (the 1010 pattern lit on odd bits) is taken up by the two-bit phase search and changes no figure.
+   * - 25
+     - Records that the runs contradict.
+     - minor
+     - Pending reasons and datasheet claims restated from the runs that made them.
+     - reading the pending list at each review
+     - Restated in this issue's records.
+   * - 26
+     - A reference filter opened at READY breaks ready_safe.
+     - serious
+     - No switched reference filter.
+     - wake, every corner
+     - Met (see 8).
+   * - 27
+     - A 30 ns reference filter caps the supply rejection.
+     - serious
+     - A 0.5 kOhm and 0.6 pF filter (450 MHz); K = 2.
+     - psrr; noise of the whole front end
+     - See 18 and 2.
+   * - 28
+     - A rising-edge count leaves a 30 ns wake window, not 50.
+     - serious
+     - Both edges counted (duty cycle 45 to 55%): READY 40 to 45.5 ns, FC 10 ns before it.
+     - wake at three phases; logic bench at every phase
+     - See 7.
+   * - 29
+     - Fast charge leaves the lines off by more than 0.1%.
+     - serious
+     - No boost on the lines; the level-shift boost at constant density; shorts with dummies; FC and EN_A through 8x buffers.
+     - settle; wake
+     - GPB step 2.5 mV, GLS 0.3 to 0.5 mV at FC fall (settle, ss corners); errors at READY are common to X and XR.
+   * - 30
+     - An unfiltered VLS breaks the noise row.
+     - serious
+     - GLS filtered at about 7 MHz on both sides at once, shorted by FC.
+     - noise, every corner; settle
+     - Noise met (see 9); GLS 1.9 to 2.2 mV off at READY, common to X and XR.

@@ -7,10 +7,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from budrx.measure import crossing, read_wrdata  # noqa: E402
+from budrx.measure import crossing, first_whole_bit, read_wrdata  # noqa: E402
 from budrx.stimulus import RATE  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -39,14 +38,14 @@ def eye_diagram(runs, output, corner="tt"):
     unit = 1 / RATE
     figure, axes = plt.subplots(figsize=(6, 3.6))
     differential = 1e3 * (outp - outn)
-    # the eye bench judges the period from 150 ns after the enable
-    start = 1e-9 + np.ceil((max(t_ready, 150e-9) - 1e-9) / unit) * unit
+    # the eye bench judges one period from the first whole bit after READY; the light starts at 1 ns
+    start = 1e-9 + first_whole_bit(t_ready, 1e-9, unit) * unit
     for index in range(127):
         window = (time >= start + index * unit) & (time <= start + (index + 2) * unit)
         axes.plot(1e12 * (time[window] - start - index * unit), differential[window], color="C0", alpha=0.25, lw=0.6)
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"PRBS7, 1.5 Gb/s, 20 uApp, from 150 ns after EN, {corner}, schematic")
+    axes.set_title(f"PRBS7, 1.5 Gb/s, 20 uApp, from READY, {corner}, schematic")
     figure.tight_layout()
     figure.savefig(output, dpi=70)
 

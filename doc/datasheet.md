@@ -11,7 +11,7 @@ Every figure here is from the schematic (the core is not drawn yet) and comes fr
 | VDDA, VDDD | 1.08 to 1.32 V, equal |
 | Temperature | 0 to 100 C |
 | IREF | 50 uA into the pin, from a source on its own supply |
-| CLK | 100 MHz, running in power-down too |
+| CLK | 100 MHz, duty cycle 45 to 55%, running in power-down too |
 | Photodiode | 300 fF, photocurrent into IN, unipolar |
 | Load | 100 fF on each of OUTP and OUTN |
 
@@ -65,20 +65,24 @@ The transimpedance is v(X) over the photocurrent at 100 MHz, and the bandwidth i
 
 ## Output levels
 
-The photocurrent only flows into IN, so a dark bit gives a differential output near zero and a lit bit a positive one (OUTP rises with light). The next stage must decide at half the received swing. At 20 uApp the eye bench reads about 50 to 110 mV of swing over the corners, with the dark level 0.1 to 16 mV above zero (eye, every corner).
+The photocurrent only flows into IN, so a dark bit gives a differential output near zero and a lit bit a positive one (OUTP rises with light). The next stage must decide at half the received swing. With no light the differential output sits 0.09 to 0.13 mV below zero over the corners (operating point, hand runs of the ladder deck).
+
+## Supply rejection
+
+Ripple on VDDA, referred to the input through the differential output, is 19 to 36 uA/V at 100 MHz over the corners (psrr bench). A project row holds it to at most 50 uA/V at every corner.
 
 ## Power-down and wake
 
-EN low clears the sequencer and, through EN_A, opens every bias line and pulls every gate to its off rail. EN high starts fast charge (FC), which shorts the filter resistors of the bias and reference nodes. FC falls at the first counted clock edge after the two-stage synchroniser, and READY rises one clock later.
+EN low clears the sequencer and, through EN_A, opens every bias line and pulls every gate to its off rail. The bias block's reference keeps running on IREF. EN high starts fast charge (FC), which shorts the filter resistors of every gate line and the level-shift gate, and adds three units at constant density to the level-shift generator. The sequencer counts both edges of CLK, whose duty cycle must lie from 45 to 55%.
 
 | Event | Time after EN rising |
 |---|---|
-| FC rising | 0.1 to 0.2 ns |
-| FC falling | 15 to 26 ns, by the clock's phase |
-| READY rising | 25 to 36 ns, by the clock's phase (30.6 ns at worst in the wake bench) |
+| FC rising | under 0.5 ns |
+| FC falling | 30 to 35.5 ns, by the clock's phase |
+| READY rising | 40 to 45.5 ns by the clock's phase, 46.14 ns at most with the sequencer's cells at ss_cold |
 | READY, FC falling after EN falls | under 0.5 ns |
 
-READY does not yet mean that the output has settled. At 2 uApp the output baseline is still moving when READY rises and settles about 100 ns after EN (wake bench, every corner: ready_safe missed by 43 ns). Until that is fixed, data should not be trusted before 100 ns after EN.
+READY rises only once every output level is within 5% of its settled value, at 2 and 20 uApp, from a full power-down at every phase of the clock (wake bench). The data can be used from READY.
 
 ## Transimpedance over the corners
 
@@ -90,6 +94,6 @@ From the ac bench of the sign-off run, schematic.
 
 ![Eye at 20 uApp, tt](eye.png)
 
-From the eye bench of the sign-off run at tt, schematic, over the PRBS7 period that starts 150 ns after EN.
+From the eye bench of the sign-off run at tt, schematic, over the PRBS7 period that starts at the first whole bit after READY.
 
 The comparison of open-loop gain and bandwidth with and without the mirror (make compare) is not built yet.

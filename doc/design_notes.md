@@ -1,65 +1,132 @@
 # Design notes
 
-Each entry records a design failure met on the way, its cause and the fix. Figures name the bench and corner that gave them; all are from the schematic unless stated otherwise.
+Each entry records a design failure met on the way, its cause and the fix. Figures name the bench and corner that gave them and are from the schematic. A hand run is an ngspice run of the named deck with the corner's model lines, outside signoff. The figures of the present design in the README and the datasheet come from the sign-off run.
 
-## Level shift and output ladder
+## Reference path
 
-Without the level shift, OUT sits at IN (one VGS of M1) and X = OUT + VGS(MF) comes to about 1.26 V at ss_cold, above the 1.08 V supply (first cut, operating point of the tia at ss_cold). A current of about 0.17 mA into IN through RF places OUT near 0.3 V. The ladder of the present design, from the ladder bench at every corner (`make ladder`, an operating point with no light):
+The first cut set the level shift with a servo in the replica and fed the buffer's reference through a 30 ns low-pass that FC shorted. From a full power-down the servo's VLS was 150 to 850 mV off when FC fell, and the filter released the replica's start-up swing with its own time constant. The two errors were each 100 to 280 mV and cancelled by accident, so the output entered its 5% band 125 ns to over 300 ns after EN (architecture, section Wake).
+
+The present tia follows one rule: every slow node that moves X moves XR the same way at the same time.
+
+- One local bias block (ip/tia_bias.spice) makes the gate lines of core and replica together: the injection gate GP1 (I1, I2), the bias gate GPB (IB, the cascode branch, the generator), the cascode gate VCN and the level-shift gate GLS. A line that is still settling moves X and XR alike, and its noise reaches both.
+- The replica is the core scaled by K = 2 with the same finger widths. Resistors that must double are two of the core's in series (RF) or carry a length correction for their contact heads (R, the level-shift degeneration), because a plain doubling left the replica's OUT 0.4 to 1.2 mV off the core's (hand runs of an operating point at every corner). A cap of half the buffer pair's gate sits on XR. The dark level is now 0.09 to 0.13 mV at the output at every corner (same runs).
+- The reference follows XR through a fixed 0.5 kOhm and 0.6 pF low-pass with no switch.
+- VLS comes from an open-loop generator (next section), so no loop has to settle at wake.
+
+## Level-shift generator and output ladder
+
+Without a level shift, OUT sits at IN, one VGS of M1, and X = OUT + VGS(MF) comes to about 1.26 V at ss_cold. A current ILS into IN through RF places OUT near 0.3 V. ILS comes from a PMOS with rsil degeneration whose gate is GLS, the filtered VLS, referred to VDDA by the filter cap. The generator puts VGS(M1) - VGS(follower) across an rsil with a long follower at low density, folds the current once and feeds a degenerated diode that is half the core's level-shift source.
+
+Three failures were met on the way, each in hand runs of the operating point at every corner:
+
+1. A follower at low density in weak inversion made (IN - OUT) rise 40 to 60 mV from 0 C to 100 C, so OUT spread from 0.43 V at ss_cold to 0.29 V at ff_hot. A long follower (L = 1 um) at 2 uA/um has nearly the temperature slope of M1's VGS, which flattened the current.
+2. The follower's drain could not share the level-shift diode's node, which sits near 0.2 V at ss_cold, so the current is folded. Folding mirrors in weak inversion copied it with errors of -10% at 1.08 V and +19% at 1.32 V, because the drains of the two sides sit at different voltages. Strong inversion at L = 0.5 um holds the error to a few percent.
+3. With mirrors at L = 1 to 4 um the chain's gates took 15 to 20 ns to charge at wake (settle bench, ss_hot). The generator now runs at 80 uA with L = 0.5 um mirrors.
+
+The ladder of the present design, from a hand run of the ladder deck at every corner:
 
 | Node (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IN | 0.623 | 0.647 | 0.603 | 0.634 | 0.572 |
-| OUT | 0.307 | 0.339 | 0.324 | 0.281 | 0.249 |
-| X | 0.681 | 0.782 | 0.705 | 0.620 | 0.522 |
-| Y | 0.557 | 0.617 | 0.541 | 0.543 | 0.464 |
-| XR | 0.680 | 0.779 | 0.704 | 0.621 | 0.526 |
-| M1 drain | 0.279 | 0.256 | 0.296 | 0.210 | 0.290 |
-| M3 drain | 0.303 | 0.248 | 0.317 | 0.251 | 0.347 |
-| buffer tail | 0.212 | 0.234 | 0.216 | 0.196 | 0.171 |
-| VLS | 0.462 | 0.240 | 0.365 | 0.596 | 0.764 |
+| IN | 0.614 | 0.628 | 0.596 | 0.620 | 0.567 |
+| OUT | 0.324 | 0.382 | 0.313 | 0.314 | 0.227 |
+| X | 0.739 | 0.865 | 0.733 | 0.697 | 0.542 |
+| Y | 0.563 | 0.613 | 0.559 | 0.542 | 0.486 |
+| XR | 0.739 | 0.865 | 0.733 | 0.697 | 0.541 |
+| M1 drain | 0.293 | 0.276 | 0.303 | 0.236 | 0.308 |
+| M3 drain | 0.295 | 0.249 | 0.293 | 0.261 | 0.332 |
+| buffer tail | 0.261 | 0.312 | 0.245 | 0.257 | 0.182 |
+| VLS | 0.359 | 0.234 | 0.258 | 0.481 | 0.513 |
 
-OUT stays between VDSAT(M4) + 0.1 V and VGS(M4) - 0.1 V except at ff_hot, where it sits 0.25 V against a floor near 0.29 V; M4 is still saturated there with the 37 mV swing of 20 uApp. The buffer's tail keeps at least 0.15 V at every corner.
-
-## Servo latch at ff_hot
-
-The first servo had one PMOS-input error stage driving the ILS gates directly. Its output cannot rise above its own tail node (OUTR plus one VSG), so with OUTR low it could not turn ILS off, and at ff_hot the tia settled in a second state with X at 0.17 V and OUT at 0.02 V (operating point, ff_hot).
-
-## Noise of the level shift
-
-In the first cut the whole level-shift current (about 0.17 mA) came from one PMOS source at high gm/Id, and the input noise average was 7.0 to 9.8 pA/rtHz (noise, every corner), with the gate filters of I1, I2 and IB at 30 MHz passing their diode's and rsil's noise into X as well. The current is now split into a fixed rsil from VDDA to IN, which carries 0.45 to 0.8 of it, and a small servo-driven PMOS, and the gate filters sit far lower. A resistor carrying the current from the whole headroom makes far less noise than a MOS source carrying the same current. The average is now 6.0 to 6.8 pA/rtHz, with ILS at 2.95 and RF at 2.64 pA/rtHz the largest parts at tt (noise, tt).
-
-## Leak through the split level shift
-
-The fixed rsil from VDDA to IN at first stayed connected in power-down and drew 150 to 200 uA through RF, MF and M4 (transient of the tia in power-down). A PMOS switch in series with the rsil opens it, and Y and YR are pulled to VSS. The whole macro now draws 2.65 uA in power-down at ff_hot (wake, ff_hot).
-
-## FVF loop cut at M4 alone
-
-Cutting only M4's gate leaves the loop through M3, X and MF closed. That loop is positive with a gain far above one, so the return ratio at M4's gate was about -64 at low frequency and gave no usable phase margin (stab, tt). The stability bench now cuts every gate on Y together, which gives the FVF loop including the mirror's share.
-
-## Bandwidth at ss_hot
-
-RF is 1.4 times its typical value at ss_hot (worst-case rsil at 100 C), so the input pole is slowest there, and the first integration with the buffer's real load on X (about 135 fF of pair gate) gave 0.946 GHz (ac, ss_hot). More open-loop gain from R or I1 raised the peaking at ff_cold instead of the bandwidth. What moved the bandwidth was gm1 (M1 from 80 to 96 um), less drain capacitance on X (MC from 80 to 56 um, I1 from 132 to 92 um, the buffer pair from 90 to 60 um) and a lower output target (0.55 instead of 0.6 of the diode VGS), which leaves more of the supply across R. The result is 1.0098 GHz at ss_hot with 2.06 dB of peaking at ff_cold (ac). The margin is small. MC narrower than 48 um pushes M1 into triode at ff_cold, where the transimpedance fell to 61.1 dBOhm.
-
-## Replica FVF loop
-
-The replica's OUTR carries an RF four times as long as the core's, with four times the parasitic capacitance, and the servo's sense gate, which the scaling by K does not reduce. Its FVF loop had 26 to 36 degrees of margin (stab, every corner). A 0.43 pF cap_cmim from YR to VSS makes YR the dominant node and gives 56 degrees or more, and it also raises the replica's TIA loop margin. A Miller cap from YR to OUTR helped the FVF loop but cut the replica's TIA loop to 37 degrees.
-
-## Replica matching and the core's operating point
-
-With the replica's M1 and MC scaled from an older core, X and XR differed by 30 mV at ss_hot and the core's OUT sat 20 mV below OUTR (operating point, ss_hot). Scaling every replica device from the present core by exactly four, with the same finger width, brought X and XR within 2 mV.
+OUT sits at 0.227 V at ff_hot, below the plan's floor of VDSAT(M4) + 0.1 V (about 0.25 V there), because the generator still gives a little more current hot than cold. M4 stays saturated with the 37 mV swing of 20 uApp, and the eye at ff_hot is met in the sign-off run. The buffer tail keeps at least 0.18 V.
 
 ## Wake
 
-The servo in the replica starts from ground in power-down and its error stage slews up slowly, so VLS reaches its final value only after FC has fallen (front-end transient, tt). From then on the core's ILS gate follows VLS through its 10 MHz filter and the buffer's reference follows XR through its 30 ns filter, and these two tails hold the differential output tens of mV away from its settled level until about 100 ns after the enable. The wake bench misses ready_safe by 43 ns at every corner, which is the whole of its 70 ns window, so the row is pending. Three attempts are recorded, each judged on a transient of the front end with no light (v(OUTP) - v(OUTN) against its final value) and on the wake bench.
+### Budget
 
-1. Kick caps from the enable complement onto the PMOS gate trees, a faster cascode-gate branch, an rsil boost of the error stage's tail while FC is high, and complementary FC switches on the core's ILS gate. VLS no longer took 120 ns, but OUT still settled to 5% only 54 ns (tt) to 86 ns (ss_hot) after the enable.
-2. A boost five times stronger. VLS overshot by 160 mV and settled with the same 9 ns time constant, so nothing was gained at READY.
-3. A second error pair and more VLS drive switched in while FC is high, three extra reference units in each bias line while FC is high, kicks onto the replica's cascode gate, YR and target, dummy switches against charge injection, and the core's ILS filter made equal to the buffer's reference filter, so that VLS movement after FC reaches X and the reference alike. With FC at 25 ns the output came within 0.5 mV by 35 ns at tt, ff_cold and ff_hot, but stayed 18 to 39 mV off at ss_cold and ss_hot, where the bias and the replica start too slowly and the servo still rings when FC falls. With FC at 15 ns, as the sequencer gives in its earliest phase, ss_cold became worse (-140 mV at 25 to 50 ns). A longer FC cannot be had within 50 ns either, because READY would then come 50 ns after an enable just after a clock edge. The wake bench on these copies still gave -43.2 ns at tt and ss_cold, so this attempt was not taken into the design.
+The budget is taken from the settle bench (`make settle`): the front end without the sequencer, no light, the transient starting at the power-down operating point, EN at 2 ns, FC high for the sequencer's shortest 30 ns, and each slow node compared with its value at 300 ns. The earliest READY is 40 ns after EN. The first cut's split at 35 ns after EN, from the architecture, was -270 mV from VLS and the servo, +220 mV from the reference filter, +2.2 mV from the bias lines and +1.7 mV from replica against core at ss_cold.
 
-The analysis points at the start-up of the bias lines and the replica at the slow corners (7 to 13 ns of the 15 ns of FC go to bringing 50 uA lines up) and at a servo that must settle to about 0.1% within FC. A design that keeps the servo's state through power-down, or a larger reference current during FC, is the next thing to try.
+| Slow node | Capacitance | Charging current during FC | Slew | Time constant during FC, after FC | Step at FC fall, ss_cold / ss_hot (mV) | Error at READY, ss_cold / ss_hot (mV) |
+|---|---|---|---|---|---|---|
+| Bias lines ITIA, IREP, IBUF (local diode nodes) | 0.1 pF | 200 uA | 0.3 ns | 0.05 ns, the same | 0.11 / 0.08 (ITIA), 0.23 / 0.18 (IREP) | 0.02 / 0.02 |
+| GP1 (I1 and I2 of core and replica) | 2.2 pF | 200 uA | 7 ns | 1 ns, 25 ns | 0.34 / 0.28 | 0.24 / 0.23 |
+| GPB (IB, cascode branch, generator) | 0.25 pF | 200 uA | 1 ns | 0.2 ns, 3 ns | 2.6 / 2.5 | 0.23 / 0.39 |
+| VCN (cascode gates) | 0.75 pF | 100 uA | 7 ns | 1 ns, the same | 0.51 / 0.31 | -0.57 / -0.49 |
+| VLS (generator output) | 0.1 pF | 320 uA, 80 uA after | 1 ns | 0.3 ns, 0.5 ns | 43 / 53 | 0.44 / 0.67 |
+| GLS (level-shift gates, shared) | 0.8 pF | 320 uA | 2.5 ns | 1 ns, 25 ns | 0.54 / 0.28 | 1.86 / 2.17 |
+| Buffer tail gate | 0.4 pF | 50 uA | 5 ns | 1 ns, 6 ns | -0.49 / -0.74 | -0.13 / -0.24 |
+| Y and YR (FVF) | 0.07 pF, 0.035 pF | 50 uA, 25 uA | 1 ns | under 0.1 ns | -0.47 / -0.56 | -0.40 / -0.50 |
+| X and XR | 0.2 pF, 0.1 pF | TIA | fast | TIA | -1.03 / -1.13 (X) | 1.09 / 1.36 (X), 1.09 / 1.36 (XR) |
+| Reference | 0.7 pF | XR through 0.5 kOhm | fast | 0.35 ns | -0.03 / 0.18 | 1.10 / 1.36 |
 
-The eye bench therefore takes its PRBS7 period from 150 ns after the enable, and the receive bench turns the light on 200 ns after the enable, so that both judge the data path and not the wake. Both benches still run from power-down, and the wake row judges READY.
+Every error at READY is common to X and XR. At the output it leaves 0.012 mV at ss_cold and -0.010 mV at ss_hot, against a 5% band of 0.40 and 0.69 mV at 2 uApp, and the output stays inside 0.36 mV from 33.3 ns (ss_cold) and 34.4 ns (ss_hot) after EN. The share that reaches the output is the difference of core and replica (under 1 uV at X) and the reference's lag on the common drift (about 5 uV at X), times the buffer's gain of about 2.2.
+
+### Failures on the way
+
+- **Level-shift line too slow.** The degenerated diode drives GLS through about 5 kOhm, so 0.8 pF settled with about 4 ns and GLS was still 53 mV off when FC fell at ss_hot (settle bench). While FC is high three more diode units and three more sinks share VLS at the same density, so the line settles four times faster. They drop one gate after the filter short opens, and their kick on VLS (43 to 53 mV, under a nanosecond) reaches GLS through the 30 kOhm filter as about 2 mV.
+- **FC short too weak.** A 2 um NMOS short of GP1 left it 30 mV off at ss_cold when FC fell. The shorts are 16 um of each type with 8 um dummies, driven by a local FC complement sized for them.
+- **Slow FC edge.** In the wake bench the sequencer's FC came from a minimum nor3 into about 0.5 pF of switch gates and fell in 1.2 ns. The boost units and the shorts then opened at different moments, GPB jumped 64 mV and VCN 91 mV, and the output was still 1.8 mV off 5 ns after FC fell (hand run of the receiver at tt). FC and EN_A now leave the sequencer through 8x kit buffers and FC falls in 0.17 ns.
+- **Bias boost that must stop on time.** The bias block first ran its lines at 200 uA only while FC was high, with three more diode units switched into each receiving block. The two sides cannot stop at the same instant, and the difference kicked GPB by 18 mV even with the fast FC edge (same run). The lines now carry 200 uA whenever EN_A is high, into diodes four units wide, for 0.54 mW. The gate trees are still shorted to those diodes during FC, and the step on GPB at FC fall is now 2.5 mV.
+
+### Wake bench
+
+Each enable starts from the power-down operating point with 1010 light at 2 and 20 uApp, at the three phases of the sequencer (0.5 ns before a rising clock edge for the earliest READY, on the edge for the latest, 0.25 ns before it inside the slow corners' setup window). In the wake bench at every corner (signoff sim, one corner or two at a time) READY came 41.1 to 46.0 ns after EN and the last bit outside 5% of its settled level came at least 6.7 ns before READY. The power-down current was 0.015 uA (ss_cold) to 2.0 uA (ff_hot).
+
+## Supply rejection
+
+The psrr bench puts 1 V of ac on VDDA through its feed and refers the ripple at OUTP - OUTN to the input by a second run of the photocurrent. Three findings, each from hand runs of the psrr deck at every corner:
+
+1. With the narrow-band servo and the 30 ns reference gone, the first cut of the new path still gave 206 to 223 uA/V at 100 MHz, and XR carried 2.4 times the ripple of X. Each level-shift source had its degeneration rsil drawn wide and doubled in the replica, so the replica's source node carried four times the core's share of capacitance to VSS and its current did not follow VDDA. Narrow rsils scaled like every other element (1 um in the core, 0.5 um in the replica) brought X and XR to within 2% and 2 degrees at 100 MHz.
+2. The level-shift gate follows VDDA only as far as its filter cap to VDDA outweighs the filter rsil's capacitance to VSS. At 0.3 pF GLS followed only 66% of the ripple at 100 MHz, and 0.6 pF is used.
+3. The replica cancels the ripple that core and replica share (about 80 to 150 uA/V at X alone) only as far as the reference follows XR at 100 MHz. A 1 kOhm reference filter (230 MHz) left 55 uA/V at ss_cold, 0.75 kOhm left 50 uA/V. With 0.5 kOhm (450 MHz) the figure is 19 to 36 uA/V at 100 MHz.
+
+## Noise
+
+The core's input noise, from the noise bench at X, is 5.4 to 6.1 pA/rtHz over the corners (hand runs of the noise deck), within the 6.3 pA/rtHz that the drawn core needs. The largest shares at ff_cold, where RF is lowest, are RF 3.0, the level-shift degeneration 2.7, MF 2.0, IB 2.0 and the level-shift PMOS 1.8 pA/rtHz. The degenerated source drops at least 0.25 V across its rsil, which sets its noise.
+
+The whole front end's noise (OUTP - OUTN referred to the input, the replica counted) is 1.24 to 1.46 times the core's (same runs), against a budget of 1.15. The reference filter's corner is set by supply rejection (previous section), and a lower corner that would meet the noise budget leaves over 50 uA/V of ripple at ss_cold. Because the gate lines are shared, their noise is common to X and XR and does not add. The budget is not met and is recorded here, where the psrr row holds.
+
+## Bandwidth at ss_hot
+
+The drawn core needs 1.10 GHz at ss_hot on the schematic. Today's figure is 1.05 GHz (hand run of the ac deck), 4.5% short. Three things moved it, each in hand runs of the ac deck at ss_hot and ff_cold:
+
+- GP1 first had 0.3 pF. X couples into it through the drains of I1 and I2, and the negative feedback that this gives cut the bandwidth to 0.97 GHz. 1.8 pF restores it.
+- With that damping gone the peaking at ff_cold rose to 3 dB. IB at 50 uA instead of 25 uA makes the FVF faster and brings the peaking back to 1.6 dB at most.
+- RF was shortened from 134 um to 128 um, which gives 62.9 dBOhm at ff_cold against the 62.5 that the drawn core needs.
+
+OUT is near the plan's floor at ff_hot, so a lower output target, which would raise the bandwidth at ss_hot, is not taken. Peaking is at most 1.63 dB (ff_cold) and every loop keeps at least 57 degrees (stab, hand runs at every corner).
+
+## Offset
+
+Thirty mismatch samples at tt (hand runs of the operating point with the kit's mismatch models, every other device's mismatch switched off by mm_ok = 0) give these shares of the output sigma:
+
+| Pair | Sigma at the output (mV) |
+|---|---|
+| M1, core and replica | 6.8 |
+| buffer pair | 4.7 |
+| MF | 4.5 |
+| M4 | 3.1 |
+| IB | 2.9 |
+| level-shift PMOS | 2.2 |
+| M3 | 1.9 |
+| RF | 1.8 |
+| level-shift degeneration | 0.9 |
+| I1, I2, MC, R, buffer loads | 0.2 to 0.6 each |
+| shared tia bias, bias block and everything else | under 0.01 |
+| all together | 11.3 |
+
+The shared bias lines no longer add offset. The rest comes from the devices that set X directly (M1, MF, M4 and IB through the FVF) and from the buffer pair. Each of them sits on IN, X or Y, whose capacitance sets the bandwidth, so halving their mismatch would need four times their area and cost more bandwidth than ss_hot has. The stretch row stays missed.
+
+## Sequencer power-down current
+
+The both-edge count has ten flip-flops and a latch where the first cut had four flip-flops. At ff_hot with CLK running it draws 0.41 uA in power-down, all of it leakage (0.014 uA is clock-driven), against a budget of 0.3 uA (hand run of the sequencer's cells). The macro's power-down current stays far under 5 uA, so the budget is exceeded and recorded here.
+
+## Earlier entries
+
+- **Servo latch at ff_hot.** The first servo's PMOS error stage could not turn ILS off with OUTR low, and the tia settled with X at 0.17 V (operating point, ff_hot). The servo is gone.
+- **Leak through the split level shift.** A fixed rsil from VDDA to IN stayed connected in power-down and drew 150 to 200 uA. The level shift is now one degenerated PMOS whose gate is pulled to VDDA in power-down.
+- **FVF loop cut at M4 alone.** Cutting only M4's gate leaves the loop through M3, X and MF closed, which is positive with a gain far above one. The stability bench cuts every gate on Y together.
+- **Replica FVF loop.** The K = 4 replica's OUTR carried a four times longer RF and the servo's gate, and its FVF loop had 26 to 36 degrees. The K = 2 replica has no servo gate and needs no cap on YR (the least margin of every loop is 57 degrees, stab at every corner), so YR no longer needs 40 ns to charge at wake.
 
 ## Crossings
 
-The crossings run (`make crossings`, recorded in the runs folder) met every row at ff and 1.08 V and 100 C, ff against worst-case passives at 0 C, ss against best-case passives at 100 C, fs at 0 C and sf at 100 C. The noise average at ss with best-case passives at 100 C is 6.996 pA/rtHz against 7, because RF is lowest there while the slow devices are noisiest. That crossing is not one of the specification's corners, and its margin is recorded here rather than mended.
+The crossings run (`make crossings`, recorded in the runs folder) covers ac, noise, stab, eye and psrr at ff with a low supply at 100 C, ff against worst-case passives at 0 C, ss against best-case passives at 100 C, fs at 0 C and sf at 100 C. Every row is met there. The least margins are at ss with best-case passives at 100 C, where RF is lowest while the devices are slowest: noise 6.37 pA/rtHz, bandwidth 1.17 GHz and 28.5 uA/V of supply ripple at 100 MHz. The least phase margin, 57.3 degrees, is at ff against worst-case passives at 0 C.
