@@ -8,27 +8,28 @@ class MeasureError(ValueError):
     pass
 
 
-def _rows(path, columns):
+def _vectors(path, count, width):
+    """Rows of an ngspice wrdata file of `count` vectors, `width` columns each, the first of which is a shared scale."""
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error")
             rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError, UserWarning) as error:
         raise MeasureError(f"{path}: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != columns:
-        raise MeasureError(f"{path}: expected {columns} columns and several rows, got {rows.shape}")
+    if rows.shape[0] < 2 or rows.shape[1] != width * count:
+        raise MeasureError(f"{path}: expected {width * count} columns and several rows, got {rows.shape}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: values that are not finite")
-    return rows
+    scale = rows[:, 0]
+    for column in range(width, width * count, width):
+        if not np.allclose(rows[:, column], scale, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: the vectors do not share one scale")
+    return rows, scale
 
 
 def read_wrdata(path, count):
     """Read an ngspice wrdata file of `count` vectors that share one scale."""
-    rows = _rows(path, 2 * count)
-    scale = rows[:, 0]
-    for column in range(2, 2 * count, 2):
-        if not np.allclose(rows[:, column], scale, rtol=1e-9, atol=0):
-            raise MeasureError(f"{path}: the vectors do not share one scale")
+    rows, scale = _vectors(path, count, 2)
     if np.any(np.diff(scale) < 0):
         raise MeasureError(f"{path}: the scale is not monotonic")
     return scale, [rows[:, column] for column in range(1, 2 * count, 2)]
@@ -36,11 +37,7 @@ def read_wrdata(path, count):
 
 def read_ac(path, count):
     """Read an ngspice wrdata file of `count` complex vectors: frequency, real and imaginary part of each."""
-    rows = _rows(path, 3 * count)
-    scale = rows[:, 0]
-    for column in range(3, 3 * count, 3):
-        if not np.allclose(rows[:, column], scale, rtol=1e-9, atol=0):
-            raise MeasureError(f"{path}: the vectors do not share one scale")
+    rows, scale = _vectors(path, count, 3)
     if np.any(scale <= 0) or np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: the frequencies are not positive and rising")
     return scale, [rows[:, column] + 1j * rows[:, column + 1] for column in range(1, 3 * count, 3)]
