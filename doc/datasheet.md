@@ -67,11 +67,11 @@ The transimpedance is v(X) over the photocurrent at 100 MHz, and the bandwidth i
 
 ## Output levels
 
-The photocurrent only flows into IN, so a dark bit gives a differential output near zero and a lit bit a positive one (OUTP rises with light). The next stage must decide at half the received swing. With no light the differential output sits 0.09 to 0.13 mV below zero over the corners (operating point, hand runs of the ladder deck).
+The photocurrent only flows into IN, so a dark bit gives a differential output near zero and a lit bit a positive one (OUTP rises with light). The next stage must decide at half the received swing. With no light the differential output sits 0.09 to 0.13 mV below zero over the corners (operating point of the front end at every corner, hand runs). In the eye bench of the sign-off run the dark level is at most 0.2% of the swing.
 
 ## Supply rejection
 
-Ripple on VDDA, referred to the input through the differential output, is 19 to 36 uA/V at 100 MHz over the corners (psrr bench). A project row holds it to at most 50 uA/V at every corner.
+Ripple on VDDA, referred to the input through the differential output, is 19 to 36 uA/V at 100 MHz over the corners (psrr bench of the sign-off run). A project row holds it to at most 50 uA/V at every corner.
 
 ## Power-down and wake
 

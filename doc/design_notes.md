@@ -23,7 +23,7 @@ Three failures were met on the way, each in hand runs of the operating point at 
 2. The follower's drain could not share the level-shift diode's node, which sits near 0.2 V at ss_cold, so the current is folded. Folding mirrors in weak inversion copied it with errors of -10% at 1.08 V and +19% at 1.32 V, because the drains of the two sides sit at different voltages. Strong inversion at L = 0.5 um holds the error to a few percent.
 3. With mirrors at L = 1 to 4 um the chain's gates took 15 to 20 ns to charge at wake (settle bench, ss_hot). The generator now runs at 80 uA with L = 0.5 um mirrors.
 
-The ladder of the present design, from a hand run of the ladder deck at every corner:
+The ladder of the present design, from the ladder bench at every corner (`signoff sim`, schematic):
 
 | Node (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
