@@ -9,8 +9,8 @@ xlight in 0 prbs7_light ilo=0 ihi=20u tstart=1n
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(en) v(ready) i(vdda_source) i(vddd_source)
+save v(outp) v(outn) v(en) v(ready)
 tran 5p 136n 0 10p
-wrdata eye.txt v(outp) v(outn) v(en) v(ready) i(vdda_source) i(vddd_source)
+wrdata eye.txt v(outp) v(outn) v(en) v(ready)
 .endc
 .end

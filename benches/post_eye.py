@@ -18,13 +18,14 @@ def main():
     arguments = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, (outp, outn, enable, ready, idda, iddd) = read_wrdata(folder / arguments.data, 6)
+    # the receive bench adds both supply currents for the power
+    time, (outp, outn, enable, ready, *supplies) = read_wrdata(folder / arguments.data, 6 if arguments.power else 4)
 
     t_enable, t_ready = enable_and_ready(time, enable, ready, vdd)
     figures, window = received(time, outp - outn, t_ready, 1e-9 * arguments.start, 1 / RATE, BITS, PRBS_BITS)
     figures["t_ready_ns"] = 1e9 * (t_ready - t_enable)
     if arguments.power:
-        figures["p_active_mw"] = 1e3 * supply_power(time, [idda, iddd], vdd, window)
+        figures["p_active_mw"] = 1e3 * supply_power(time, supplies, vdd, window)
     report(figures)
 
 

@@ -9,17 +9,18 @@ xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xm1 d1 IN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=16
 * 56 um: less drain cap on X, and still out of triode with M1 at ff_cold, where 48 um fails
 xmc X VCN d1 VSS sg13_lv_nmos w=56u l=0.13u ng=8
-* load R about 265 Ohm, 3 um wide for up to 2.5 mA, N R / RF = 0.28
+* load R about 265 Ohm, 3 um wide for up to 2.5 mA, N R / RF = 0.30
 xr VDDA X VSS rsil w=3u l=113u
-* current injection, 14 times the diode. L = 0.2 um keeps its output resistance well
+* current injection, 3.5 times the 200 uA diode. L = 0.2 um keeps its output resistance well
 * above R, which sets the open-loop gain. Wider than this adds more cap on X than gain.
 xi1 X GP1 VDDA VDDA sg13_lv_pmos w=92.4u l=0.2u ng=28
 
 * fvf
-* follower at 1.6 uA/um, weak inversion keeps X low. L = 0.3 um because it works
+* follower at 3 uA/um, weak inversion keeps X low. L = 0.3 um because it works
 * with about 0.2 V across it and its output conductance lowers the follower's gain.
 xmf Y X OUT VSS sg13_lv_nmos w=16u l=0.3u ng=4
-* fvf bias 25 uA, half the diode
+* fvf bias 50 uA, a quarter of the diode, for an fvf loop fast enough that the peaking
+* stays under 2 dB at ff_cold
 xib Y GPB VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
 * shunt device, short channel for speed
 xm4 OUT Y VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
@@ -29,10 +30,10 @@ xoy Y enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xm3 d3 Y VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 * cascode holds the mirror drain at the output level
 xm3c X VCN d3 VSS sg13_lv_nmos w=12u l=0.13u ng=4
-* cancels the mirror DC, 8 times the diode
+* cancels the mirror DC, 2.25 times the diode
 xi2 X GP1 VDDA VDDA sg13_lv_pmos w=59.4u l=0.2u ng=18
 
-* feedback resistor about 1.87 kOhm, the least that holds 62.5 dBOhm at ff_cold
+* feedback resistor about 1.74 kOhm, the least that holds 62.5 dBOhm at ff_cold
 xrf OUT IN VSS rsil w=0.5u l=128u
 
 * level shift

@@ -33,7 +33,7 @@ def transimpedance(runs, output):
 
 
 def eye_diagram(runs, output, corner="tt"):
-    time, (outp, outn, _, ready, _, _) = read_wrdata(runs / "eye" / corner / "eye.txt", 6)
+    time, (outp, outn, _, ready) = read_wrdata(runs / "eye" / corner / "eye.txt", 4)
     t_ready = crossing(time, ready, ready.max() / 2)
     unit = 1 / RATE
     figure, axes = plt.subplots(figsize=(6, 3.6))
