@@ -25,7 +25,7 @@ else
 corner_name := $(CORNER)
 endif
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
-simulate = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at)
+simulate = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at) && $(PYTHON) scripts/netlists.py $(CONFIG)
 
 .PHONY: all sim noise stab eye rx wake settle psrr offset ladder stimuli test signoff pending layout drc lvs pex model logic compare crossings
 
@@ -38,40 +38,40 @@ stimuli: benches/stimuli/prbs7.inc
 benches/stimuli/prbs7.inc: scripts/prbs7_stimulus.py budrx/measure.py budrx/stimulus.py
 	$(PYTHON) scripts/prbs7_stimulus.py $@
 
-sim: sequencer
+sim: sequencer layout
 	$(call simulate,ac)
 
-noise: sequencer
+noise: sequencer layout
 	$(call simulate,noise)
 
-stab: sequencer
+stab: sequencer layout
 	$(call simulate,stab)
 
-eye: sequencer stimuli
+eye: sequencer layout stimuli
 	$(call simulate,eye)
 
-rx: sequencer stimuli
+rx: sequencer layout stimuli
 	$(call simulate,rx)
 
-wake: sequencer
+wake: sequencer layout
 	$(call simulate,wake)
 
-settle: sequencer
+settle: sequencer layout
 	$(call simulate,settle)
 
-psrr: sequencer
+psrr: sequencer layout
 	$(call simulate,psrr)
 
-offset: sequencer
+offset: sequencer layout
 	$(call simulate,offset)
 
-ladder: sequencer
+ladder: sequencer layout
 	$(call simulate,ladder)
 
-test: sequencer logic-bench logic-reset
+test: sequencer layout logic-bench logic-reset
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer stimuli
+signoff: sequencer stimuli layout
 	signoff run $(CONFIG)
 
 pending:
@@ -80,7 +80,21 @@ pending:
 logic: logic-bench logic-reset
 	@echo "make logic: the OpenROAD run of the sequencer is not built yet, see signoff/pending" >&2; exit 1
 
-layout drc lvs pex model compare:
+layout: build/layout/tia.gds
+
+# Magic exits with 0 after an error in its script, so the log and the GDS are checked too
+build/layout/tia.gds: $(sort layout/tia.tcl $(wildcard layout/*.tcl))
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl \
+		< /dev/null > build/layout/tia.log 2>&1 || { cat build/layout/tia.log; exit 1; }
+	@if grep -i '^error' build/layout/tia.log; then rm -f $@; echo "make layout: Magic failed, see build/layout/tia.log" >&2; exit 1; fi
+	@test -s $@ || { echo "make layout: Magic wrote no $@, see build/layout/tia.log" >&2; exit 1; }
+
+drc lvs pex: build/layout/tia.gds
+	signoff run signoff/tia.toml --only $@ --out build/signoff/tia.$@
+
+model compare:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # crossings of the ranges, outside CI; the table is recorded in runs/crossings.md

@@ -25,14 +25,14 @@ xfrontend vdda 0 in iref_pin en_a fc outp outn budrx_analog
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(xfrontend.x) v(xfrontend.xr) v(xfrontend.xbuffer.reference) v(xfrontend.itia)
-+ v(xfrontend.irep) v(xfrontend.ibuf) v(xfrontend.xtia.gp1) v(xfrontend.xtia.gpb) v(xfrontend.xtia.vcn)
-+ v(xfrontend.xtia.xbias.vls) v(xfrontend.xtia.gls) v(xfrontend.xbuffer.tail_gate) v(xfrontend.xtia.y)
-+ v(xfrontend.xtia.xreplica.yr)
++ v(xfrontend.irep) v(xfrontend.ibuf) v(xfrontend.gp1) v(xfrontend.gpb) v(xfrontend.vcn)
++ v(xfrontend.xtia_bias.vls) v(xfrontend.gls) v(xfrontend.xbuffer.tail_gate) v(xfrontend.xtia.y)
++ v(xfrontend.xtia.yr)
 tran 20p 300n 0 20p
 wrdata settle.txt v(outp)-v(outn) v(xfrontend.x) v(xfrontend.xr) v(xfrontend.xbuffer.reference)
-+ v(xfrontend.itia) v(xfrontend.irep) v(xfrontend.ibuf) v(xfrontend.xtia.gp1) v(xfrontend.xtia.gpb)
-+ v(xfrontend.xtia.vcn) v(xfrontend.xtia.xbias.vls) v(xfrontend.xtia.gls) v(xfrontend.xbuffer.tail_gate)
-+ v(xfrontend.xtia.y) v(xfrontend.xtia.xreplica.yr)
++ v(xfrontend.itia) v(xfrontend.irep) v(xfrontend.ibuf) v(xfrontend.gp1) v(xfrontend.gpb)
++ v(xfrontend.vcn) v(xfrontend.xtia_bias.vls) v(xfrontend.gls) v(xfrontend.xbuffer.tail_gate)
++ v(xfrontend.xtia.y) v(xfrontend.xtia.yr)
 echo "t_enable = $&t_enable" > settle_times.txt
 echo "t_fc = $&t_fc" >> settle_times.txt
 .endc

@@ -1,6 +1,7 @@
 .subckt budrx_analog VDDA VSS IN IREF EN_A FC OUTP OUTN
 xbias VDDA VSS IREF EN_A FC itia irep ibuf bias
-xtia VDDA VSS IN x xr itia irep EN_A FC tia
+xtia_bias VDDA VSS itia irep EN_A FC gp1 gpb vcn gls tia_bias
+xtia VDDA VSS IN x xr gp1 gpb vcn gls EN_A tia
 xbuffer VDDA VSS x xr OUTP OUTN ibuf EN_A FC buffer
 
 * wire loads between blocks
@@ -11,6 +12,11 @@ cw_xr xr VSS 4f
 cw_itia itia VSS 15f
 cw_irep irep VSS 15f
 cw_ibuf ibuf VSS 15f
+* tia gate lines: 100 um from the local bias to the tia's edge
+cw_gp1 gp1 VSS 10f
+cw_gpb gpb VSS 10f
+cw_vcn vcn VSS 10f
+cw_gls gls VSS 10f
 * outputs: 30 um to the macro edge
 cw_outp OUTP VSS 3f
 cw_outn OUTN VSS 3f

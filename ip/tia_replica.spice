@@ -1,9 +1,9 @@
-.subckt tia_replica VDDA VSS XR GP1 GPB VCN GLS EN_A
+.subckt tia_replica VDDA VSS XR OUTR YR GP1 GPB VCN GLS EN_A
 
 * the core scaled by K = 2 in current: widths and caps halved, resistors doubled,
 * finger widths kept, so every node has the core's time constant
 xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinvn enb EN_A VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * dummy input
 * 150 fF in place of the photodiode
@@ -14,8 +14,12 @@ xcxr XR VSS cap_cmim w=5.2u l=5.2u
 * input stage
 xm1 d1 INR VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8
 xmc XR VCN d1 VSS sg13_lv_nmos w=28u l=0.13u ng=4
-* 0.74 um longer than 113 um makes up for the contact heads, which do not double
-xr VDDA XR VSS rsil w=1.5u l=113.74u
+* 0.74 um longer than 113 um in all makes up for the contact heads, which do not double
+xr1 VDDA r1 VSS rsil w=1.5u l=21.695u
+xr2 r1 r2 VSS rsil w=1.5u l=21.695u
+xr3 r2 r3 VSS rsil w=1.5u l=21.695u
+xr4 r3 r4 VSS rsil w=1.5u l=21.695u
+xr5 r4 XR VSS rsil w=1.5u l=21.695u
 xi1 XR GP1 VDDA VDDA sg13_lv_pmos w=46.2u l=0.2u ng=14
 
 * fvf
@@ -27,16 +31,42 @@ xoy YR enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * mirror, N = 2
 xm3 d3 YR VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xm3c XR VCN d3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xdm1 VSS YR VSS VSS sg13_lv_nmos w=4u l=0.13u
+xdm2 VSS YR VSS VSS sg13_lv_nmos w=4u l=0.13u
 xi2 XR GP1 VDDA VDDA sg13_lv_pmos w=29.7u l=0.2u ng=9
 
 * feedback resistor
 * two of the core's resistors in series, so the ratio holds at every corner
-xrfa OUTR rfmid VSS rsil w=0.5u l=128u
-xrfb rfmid INR VSS rsil w=0.5u l=128u
+xrfa1 OUTR rfa1 VSS rsil w=0.5u l=14.83u
+xrfa2 rfa1 rfa2 VSS rsil w=0.5u l=14.83u
+xrfa3 rfa2 rfa3 VSS rsil w=0.5u l=14.83u
+xrfa4 rfa3 rfa4 VSS rsil w=0.5u l=14.83u
+xrfa5 rfa4 rfa5 VSS rsil w=0.5u l=14.83u
+xrfa6 rfa5 rfa6 VSS rsil w=0.5u l=14.83u
+xrfa7 rfa6 rfa7 VSS rsil w=0.5u l=14.83u
+xrfa8 rfa7 rfmid VSS rsil w=0.5u l=14.83u
+xrfb1 rfmid rfb1 VSS rsil w=0.5u l=14.83u
+xrfb2 rfb1 rfb2 VSS rsil w=0.5u l=14.83u
+xrfb3 rfb2 rfb3 VSS rsil w=0.5u l=14.83u
+xrfb4 rfb3 rfb4 VSS rsil w=0.5u l=14.83u
+xrfb5 rfb4 rfb5 VSS rsil w=0.5u l=14.83u
+xrfb6 rfb5 rfb6 VSS rsil w=0.5u l=14.83u
+xrfb7 rfb6 rfb7 VSS rsil w=0.5u l=14.83u
+xrfb8 rfb7 INR VSS rsil w=0.5u l=14.83u
 
 * level shift
 xils INR GLS sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
 * narrow, for little capacitance on the source, which must follow VDDA at 100 MHz;
 * 4.1 um longer than twice the core's width ratio for the contact heads
-xrls VDDA sls VSS rsil w=0.5u l=216.1u
+xrls1 VDDA ls1 VSS rsil w=0.5u l=18.43u
+xrls2 ls1 ls2 VSS rsil w=0.5u l=18.43u
+xrls3 ls2 ls3 VSS rsil w=0.5u l=18.43u
+xrls4 ls3 ls4 VSS rsil w=0.5u l=18.43u
+xrls5 ls4 ls5 VSS rsil w=0.5u l=18.43u
+xrls6 ls5 ls6 VSS rsil w=0.5u l=18.43u
+xrls7 ls6 ls7 VSS rsil w=0.5u l=18.43u
+xrls8 ls7 ls8 VSS rsil w=0.5u l=18.43u
+xrls9 ls8 ls9 VSS rsil w=0.5u l=18.43u
+xrls10 ls9 ls10 VSS rsil w=0.5u l=18.43u
+xrls11 ls10 sls VSS rsil w=0.5u l=18.43u
 .ends tia_replica
