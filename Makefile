@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# an interpreter with the klayout module
+PYTHON_EXE ?= python3
 CONFIG ?= signoff/budrx.toml
 export PDK_ROOT ?= /opt/pdk
 
@@ -27,7 +29,7 @@ endif
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at) && $(PYTHON) scripts/netlists.py $(CONFIG)
 
-.PHONY: all sim noise stab eye rx wake settle psrr offset ladder stimuli test signoff pending layout drc lvs pex model logic compare crossings
+.PHONY: all sim noise stab eye rx wake settle psrr offset ladder stimuli test signoff pending layout views drc lvs pex model logic compare crossings
 
 all: sequencer stimuli
 
@@ -90,6 +92,9 @@ build/layout/tia.gds: $(sort layout/tia.tcl $(wildcard layout/*.tcl))
 		< /dev/null > build/layout/tia.log 2>&1 || { cat build/layout/tia.log; exit 1; }
 	@if grep -i '^error' build/layout/tia.log; then rm -f $@; echo "make layout: Magic failed, see build/layout/tia.log" >&2; exit 1; fi
 	@test -s $@ || { echo "make layout: Magic wrote no $@, see build/layout/tia.log" >&2; exit 1; }
+
+views: build/layout/tia.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/tia.gds doc/layout.png --width 1400
 
 drc lvs pex: build/layout/tia.gds
 	signoff run signoff/tia.toml --only $@ --out build/signoff/tia.$@

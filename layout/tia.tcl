@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl
-# run from the project root; writes build/layout/tia.gds
+# make layout runs this in Magic from the project root
 
 file mkdir build/layout
 cd build/layout
@@ -9,7 +8,7 @@ load tia
 units microns
 snap internal
 
-# rules used below, in um
+# sizes in um
 set via 0.2
 set pad 0.4
 set stub 0.4
@@ -17,6 +16,7 @@ set stub_pitch 0.8
 set strap 0.22
 set track_space 0.3
 
+# the first pass only records where the pins fall
 set dry 0
 proc rect {layer x1 y1 x2 y2} {
     if {$::dry} return
@@ -86,7 +86,6 @@ proc mos {row name type wf nf l strips gate {cover 100}} {
         viasrc 0 viadrn 0 viagate 0 full_metal 1 diffcov $cover]
     set bbox [place $name $type $cursor $params]
     set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set nets [lsort -unique [concat $strips $gate]]
     set supply [expr {$row eq "n" ? "VSS" : "VDDA"}]
     set signal [lsearch -all -inline -not -exact [lsort -unique $strips] $supply]
     set count [expr {[llength $signal] + 1}]
@@ -101,7 +100,7 @@ proc mos {row name type wf nf l strips gate {cover 100}} {
 }
 
 # resistors: n segments side by side in series, the first one starting
-# at the bottom; taps are {segment net} at the joint below that segment
+# at the bottom; a tap {k net} is the joint before segment k
 set resistors {}
 proc res {name w l n first last {taps {}} {reverse 0}} {
     global cursor resistors
@@ -185,7 +184,6 @@ foreach cap $caps {
     lassign $cap name size net
     place $name cap_cmim $caps_x [list w $size l $size]
 }
-set right [expr {$caps_x + 11.2 + 1.2}]
 
 # rows
 proc widest {row} {
@@ -198,7 +196,7 @@ proc widest {row} {
 set res_bottom 1.6
 set y_n [expr {$res_bottom + 0.37 + [widest n] / 2.0}]
 set channel_bottom [expr {$y_n + [widest n] / 2.0 + 1.4}]
-set rf_top [expr {$res_bottom + 14.83 + 0.4}]
+set rf_top [expr {$res_bottom + [lindex [lsearch -inline -index 0 $resistors xrf] 3] + 0.4}]
 
 # transistor wiring, pins recorded for the channel
 proc levels {row cy wf cover signal has_supply} {
@@ -325,7 +323,6 @@ proc wire_res {resistor} {
             pin $net $x $y p
         }
     }
-    return $top
 }
 
 # caps: top plate through topmetal1 to a via beside the cap, bottom plate

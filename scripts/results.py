@@ -19,6 +19,18 @@ def rows_and_corners(root):
     return limits["spec"] + config.get("spec", []), [corner["name"] for corner in limits["corner"]]
 
 
+def drawn_cells(root):
+    config = tomllib.loads((root / "signoff/budrx.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def netlist_name(label, drawn):
+    # signoff calls a run "schematic" while any block in it is one; the drawn blocks are extracted all the same
+    if label == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted"
+    return label
+
+
 def pending(root):
     matches = (re.match(r"budrx:spec:(\w+)\s", line) for line in (root / "signoff/pending").read_text().splitlines())
     return {match.group(1) for match in matches if match}
@@ -37,6 +49,7 @@ def table(root, values_csv):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"],
                                                          record["netlist"]))
     open_rows = pending(root)
+    drawn = drawn_cells(root)
     rows, corner_names = rows_and_corners(root)
     summary = ["| Row | Limit | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|"]
     corners = ["| Row | Unit | " + " | ".join(corner_names) + " |", "|---|---|" + "---|" * len(corner_names)]
@@ -53,7 +66,7 @@ def table(root, values_csv):
         met = value >= row["min"] if "min" in row else value <= row["max"]
         status = "met" if met else ("missed, pending" if name in open_rows else "missed")
         summary.append(f"| {name}{kind} | {limit(row)} {row.get('unit', '')} | {value:.4g} {unit} | {where} | "
-                       f"{netlist} | {status} |")
+                       f"{netlist_name(netlist, drawn)} | {status} |")
         if any(corner in by_corner for corner in corner_names):
             cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in corner_names]
             corners.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")

@@ -2,7 +2,7 @@
 
 BUDRX is a receiver front end for a 300 fF photodiode on IHP SG13G2: a shunt-feedback transimpedance amplifier of 62 dBOhm and 1 GHz, whose common-source stage has its open-loop gain raised by a flipped-voltage-follower current mirror, a scaled replica that sets the reference level, and a differential buffer for a 100 fF post-amplifier load. A sequencer on the chip's 100 MHz clock powers the lane down and brings it back.
 
-Every figure here is from the schematic (the core is not drawn yet) and comes from the sign-off run (`signoff run signoff/budrx.toml`) unless another bench is named. No figure comes from the model, which is not built yet.
+Every figure here comes from the sign-off run (`signoff run signoff/budrx.toml`) unless another bench is named. That run simulates the tia (core and replica) as extracted from its layout with capacitance, the bias block, the tia's local bias and the buffer as schematics, and the sequencer as its synthesised kit cells on transistors. No figure comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -90,12 +90,18 @@ READY rises only once every output level is within 5% of its settled value, at 2
 
 ![Transimpedance over frequency at the five corners](transimpedance.png)
 
-From the ac bench of the sign-off run, schematic.
+From the ac bench of the sign-off run, extracted tia.
 
 ## Eye at typical
 
 ![Eye at 20 uApp, tt](eye.png)
 
-From the eye bench of the sign-off run at tt, schematic, over the PRBS7 period that starts at the first whole bit after READY.
+From the eye bench of the sign-off run at tt, extracted tia, over the PRBS7 period that starts at the first whole bit after READY.
+
+## Layout of the tia
+
+![Layout of the tia, core at the left and replica at the right](layout.png)
+
+Drawn by scripts/layout_png.py from build/layout/tia.gds, which `make layout` builds with layout/tia.tcl. The cell is 140.5 um by 35.7 um (5017 um2, tia.area_um2 of `signoff run signoff/tia.toml`), with 442 fF of wiring capacitance (tia.wiring_fF). IN carries 12.0 fF of it, X 26.8 fF and OUT 10.3 fF. M3 and M4 share one common-centroid diffusion with a dummy finger at each end, and core and replica mirror each other about M1 and its copy.
 
 The comparison of open-loop gain and bandwidth with and without the mirror (make compare) is not built yet.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry records a design failure met on the way, its cause and the fix. Figures name the bench and corner that gave them and are from the schematic. A hand run is an ngspice run of the named deck with the corner's model lines, outside signoff. The figures of the present design in the README and the datasheet come from the sign-off run.
+Each entry records a design failure met on the way, its cause and the fix. Figures name the bench and corner that gave them and are from the schematic unless the entry says extraction. A hand run is an ngspice run of the named deck with the corner's model lines, outside signoff. The figures of the present design in the README and the datasheet come from the sign-off run.
 
 ## Reference path
 
@@ -85,15 +85,42 @@ The core's input noise, from the noise bench at X, is 5.4 to 6.1 pA/rtHz over th
 
 The whole front end's noise (OUTP - OUTN referred to the input, the replica counted) is 1.24 to 1.46 times the core's (same runs), against a budget of 1.15. The reference filter's corner is set by supply rejection (previous section), and a lower corner that would meet the noise budget leaves over 50 uA/V of ripple at ss_cold. Because the gate lines are shared, their noise is common to X and XR and does not add. The budget is not met and is recorded here, where the psrr row holds.
 
+## Drawn tia
+
+The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators. NMOS devices stand in one row above the ground rail and PMOS devices in one n-well below the supply rail, with a routing channel between them. Each device's source and drain strips are joined by metal2 straps inside its diffusion, a metal3 or metal5 stub runs from each strap and gate bar to the channel, and each net has one metal4 track there. X, Y, OUT and IN get track rows of their own, 1 um from their neighbours. The tall resistors stand in columns at both ends, the two feedback resistors between their mirror arrays and M1, and the replica's two caps at the right. Core and replica mirror each other about the middle, so M1 and its copy are side by side and the mirror arrays are next to them. M3 and M4 share one diffusion of 14 fingers whose drain strips run M3 M4 M3 M3 M4 M3, with a dummy finger at each end. A p-tap ring surrounds the cell, and an n-tap strip under the supply rail ties the well. The cell is 140.5 um by 35.7 um (5017 um2 as signoff measures it).
+
+`signoff run signoff/tia.toml` passes DRC, LVS and extraction, and the transimpedance row at every corner (63.0 dBOhm at ff_cold). The extraction (capacitance only) adds 442 fF of wiring, of which IN carries 12.0 fF, X 26.8 fF, OUT 10.3 fF and Y 13.8 fF (the extracted netlist of that run). N times OUT's wiring, 21 fF, stays well under 0.7 C_X, and the mirror loop gain on the extraction is 0.27 at most (stab at every corner).
+
+Four failures were met on the way, each in `signoff run signoff/tia.toml` or `signoff sim` of the named bench:
+
+1. The kit's rsil model adds a contact head at each end of every segment, so a resistor split into segments reads high. Each segment is shortened by the heads' equivalent length (1.29 to 1.34 um a joint, from the model's resistance against length at tt), and the schematic carries the same segments, so that LVS compares like with like and both netlists simulate the drawn resistor.
+2. The dummy fingers of the mirror array share its gate bar, so their gate is Y and LVS does not drop them as shorted devices. They are in the schematic too (two 4 um devices on Y in core and replica).
+3. The first floorplan put 50 fF of wiring on X and gave 0.999 GHz at ss_hot (ac). Most of it was coupling between the metal1 strips of I1, I2 and MC, which ran the whole finger width, and a track that crossed the cell from R at the far end. The strips of those devices now cover 30% of the finger width (50% elsewhere), R's chain starts at the end nearest the rows, IB sits over MF so that Y stays short, and the four signal nets have rows of their own. X came down to 26.8 fF and the bandwidth to 1.036 GHz.
+4. The first cut placed the left resistor column 0.4 um from the p-tap ring. The resistor's EXTBlock reaches beyond its poly and came closer to the ring's pSD than the 0.31 um rule allows (KLayout DRC). The resistors start 0.4 um further in.
+
+The rows on both netlists, from `signoff sim` of ac, noise and stab at every corner on the schematic (`--schematic`, no wire loads inside the tia) and on the extraction; both include the top level's wire loads:
+
+| Corner | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (pA/rtHz) | Least phase margin (deg) |
+|---|---|---|---|---|---|
+| tt | 65.02 / 65.03 | 1.538 / 1.477 | 1.70 / 1.98 | 5.52 / 5.55 | 60.6 / 59.4 |
+| ss_cold | 64.49 / 64.50 | 1.178 / 1.143 | 0.24 / 0.37 | 5.37 / 5.42 | 68.6 / 67.9 |
+| ss_hot | 67.87 / 67.88 | 1.084 / 1.036 | 0.94 / 1.14 | 5.60 / 5.67 | 67.8 / 66.5 |
+| ff_cold | 63.00 / 63.01 | 1.863 / 1.807 | 1.87 / 2.19 | 5.88 / 5.89 | 57.0 / 56.0 |
+| ff_hot | 65.92 / 65.93 | 1.409 / 1.350 | 1.76 / 1.98 | 5.97 / 6.00 | 58.6 / 57.8 |
+
+Each cell gives the schematic first and the extraction second. Extraction costs 3 to 4% of bandwidth and 1 to 2 degrees of margin, and leaves transimpedance and noise within 1%. Bandwidth at ss_hot keeps 3.6% over the row. Peaking at ff_cold rises to 2.19 dB, over the plan's budget of 2 dB, while the least phase margin stays at 56 degrees. The budget is not a row, so it is recorded here.
+
+The ladder on the extraction (ladder bench at every corner) is within 1 mV of the schematic's table above at every node, for example OUT 0.225 V and X 0.539 V at ff_hot, and X 0.866 V at ss_cold.
+
 ## Bandwidth at ss_hot
 
-The drawn core needs 1.10 GHz at ss_hot on the schematic. Today's figure is 1.05 GHz (hand run of the ac deck), 4.5% short. Three things moved it, each in hand runs of the ac deck at ss_hot and ff_cold:
+The plan asked for 1.10 GHz at ss_hot on the schematic with estimated wire loads, so that the drawn core keeps 1.0 GHz. The schematic reached 1.05 GHz (hand run of the ac deck), 4.5% short, and the extraction gives 1.036 GHz (previous section). Three things moved the schematic's figure, each in hand runs of the ac deck at ss_hot and ff_cold:
 
 - GP1 first had 0.3 pF. X couples into it through the drains of I1 and I2, and the negative feedback that this gives cut the bandwidth to 0.97 GHz. 1.8 pF restores it.
 - With that damping gone the peaking at ff_cold rose to 3 dB. IB at 50 uA instead of 25 uA makes the FVF faster and brings the peaking back to 1.6 dB at most.
 - RF was shortened from 134 um to 128 um, which gives 62.9 dBOhm at ff_cold against the 62.5 that the drawn core needs.
 
-OUT is near the plan's floor at ff_hot, so a lower output target, which would raise the bandwidth at ss_hot, is not taken. Peaking is at most 1.63 dB (ff_cold) and every loop keeps at least 57 degrees (stab, hand runs at every corner).
+OUT is near the plan's floor at ff_hot, so a lower output target, which would raise the bandwidth at ss_hot, is not taken. On that schematic the peaking was at most 1.63 dB (ff_cold) and every loop kept at least 57 degrees (stab, hand runs at every corner).
 
 ## Offset
 
