@@ -25,7 +25,7 @@ def transimpedance(runs, output):
     axes.set_ylim(40, 75)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("v(X) over photocurrent, 300 fF photodiode, schematic")
+    axes.set_title("v(X) over photocurrent, 300 fF photodiode, extracted tia")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -45,7 +45,7 @@ def eye_diagram(runs, output, corner="tt"):
         axes.plot(1e12 * (time[window] - start - index * unit), differential[window], color="C0", alpha=0.25, lw=0.6)
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"PRBS7, 1.5 Gb/s, 20 uApp, from READY, {corner}, schematic")
+    axes.set_title(f"PRBS7, 1.5 Gb/s, 20 uApp, from READY, {corner}, extracted tia")
     figure.tight_layout()
     figure.savefig(output, dpi=70)
 

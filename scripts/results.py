@@ -21,13 +21,19 @@ def rows_and_corners(root):
 
 def drawn_cells(root):
     config = tomllib.loads((root / "signoff/budrx.toml").read_text())
-    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    commands = {bench["name"]: bench["cell"] for bench in config.get("bench", []) if bench.get("cell") in drawn}
+    return drawn, commands
 
 
-def netlist_name(label, drawn):
-    # signoff calls a run "schematic" while any block in it is one; the drawn blocks are extracted all the same
+def netlist_name(row, label, drawn, commands):
+    # signoff calls a run "schematic" while any block in it is one, and a command's run "configured"; the drawn
+    # blocks are extracted all the same
     if label == "schematic" and drawn:
         return f"{', '.join(drawn)} extracted"
+    bench = row.get("figure", "").split(".")[0]
+    if label == "configured" and bench in commands:
+        return f"{commands[bench]} extracted"
     return label
 
 
@@ -49,7 +55,7 @@ def table(root, values_csv):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"],
                                                          record["netlist"]))
     open_rows = pending(root)
-    drawn = drawn_cells(root)
+    drawn, commands = drawn_cells(root)
     rows, corner_names = rows_and_corners(root)
     summary = ["| Row | Limit | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|"]
     corners = ["| Row | Unit | " + " | ".join(corner_names) + " |", "|---|---|" + "---|" * len(corner_names)]
@@ -66,7 +72,7 @@ def table(root, values_csv):
         met = value >= row["min"] if "min" in row else value <= row["max"]
         status = "met" if met else ("missed, pending" if name in open_rows else "missed")
         summary.append(f"| {name}{kind} | {limit(row)} {row.get('unit', '')} | {value:.4g} {unit} | {where} | "
-                       f"{netlist_name(netlist, drawn)} | {status} |")
+                       f"{netlist_name(row, netlist, drawn, commands)} | {status} |")
         if any(corner in by_corner for corner in corner_names):
             cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in corner_names]
             corners.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")

@@ -141,7 +141,7 @@ Thirty mismatch samples at tt (hand runs of the operating point with the kit's m
 | shared tia bias, bias block and everything else | under 0.01 |
 | all together | 11.3 |
 
-The sign-off run's offset bench gives 9.40 mV sigma over its own 30 samples at tt. The shared bias lines no longer add offset. The rest comes from the devices that set X directly (M1, MF, M4 and IB through the FVF) and from the buffer pair. Each of them sits on IN, X or Y, whose capacitance sets the bandwidth, so halving their mismatch would need four times their area and cost more bandwidth than ss_hot has. The stretch row stays missed.
+The sign-off run's offset bench gives 10.67 mV sigma over its own 30 samples at tt on the extracted tia (9.40 mV on the schematic before the tia was drawn). The shared bias lines no longer add offset. The rest comes from the devices that set X directly (M1, MF, M4 and IB through the FVF) and from the buffer pair. Each of them sits on IN, X or Y, whose capacitance sets the bandwidth, so halving their mismatch would need four times their area and cost more bandwidth than ss_hot has. The stretch row stays missed.
 
 ## Sequencer power-down current
 
