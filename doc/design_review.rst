@@ -144,7 +144,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Targets of 1.10 GHz at ss_hot, 62.5 dBOhm and 6.3 pA/rtHz at every corner.
      - ac and noise, every corner
-     - The schematic's bandwidth target was missed by 4.5%, but the extracted tia holds every row: 1.036 GHz at ss_hot, 63.0 dBOhm at ff_cold and 6.0 pA/rtHz at ff_hot (design notes, Drawn tia).
+     - The schematic's bandwidth target was missed by 4.5%, but the extracted tia holds every row: 1.036 GHz at ss_hot, 63.0 dBOhm at ff_cold and 6.0 pA/rtHz at ff_hot in the sign-off run on the extracted tia (design notes, Drawn tia).
    * - 23
      - Offset and dark level exceed the 2 uApp signal.
      - serious

@@ -2,6 +2,7 @@
 
 * enable complement
 xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* 1 um, the narrowest finger that takes a strap for each of its two contacts
 xinvn enb EN_A VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * input stage

@@ -68,7 +68,7 @@ Every figure by corner:
 
 ## Layout
 
-The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators, and `signoff run signoff/tia.toml` passes its DRC, LVS, extraction and transimpedance row. The cell measures 140.5 um by 35.7 um, 5017 um2 (tia.area_um2), and carries 442 fF of wiring capacitance (tia.wiring_fF), of which IN has 12.0 fF, X 26.8 fF and OUT 10.3 fF. A picture is in doc/layout.png, and the design notes compare the schematic with the extraction at every corner.
+The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators, and `signoff run signoff/tia.toml` passes its DRC, LVS, extraction and transimpedance row. In the last CI run the cell measures 140.5 um by 35.7 um, 5017 um2 (tia.area_um2), and carries 442 fF of wiring capacitance (tia.wiring_fF). Summed from that run's extracted netlist, IN has 12.0 fF of it, X 26.8 fF and OUT 10.3 fF. A picture is in doc/layout.png, and the design notes compare the schematic with the extraction at every corner.
 
 ## Ports
 

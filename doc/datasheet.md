@@ -102,6 +102,6 @@ From the eye bench of the sign-off run at tt, extracted tia, over the PRBS7 peri
 
 ![Layout of the tia, core at the left and replica at the right](layout.png)
 
-Drawn by scripts/layout_png.py from build/layout/tia.gds, which `make layout` builds with layout/tia.tcl. The cell is 140.5 um by 35.7 um (5017 um2, tia.area_um2 of `signoff run signoff/tia.toml`), with 442 fF of wiring capacitance (tia.wiring_fF). IN carries 12.0 fF of it, X 26.8 fF and OUT 10.3 fF. M3 and M4 share one common-centroid diffusion with a dummy finger at each end, and core and replica mirror each other about M1 and its copy.
+Drawn by scripts/layout_png.py from build/layout/tia.gds, which `make layout` builds with layout/tia.tcl. The cell is 140.5 um by 35.7 um (5017 um2, tia.area_um2 of `signoff run signoff/tia.toml` in the last CI run), with 442 fF of wiring capacitance (tia.wiring_fF). Summed from that run's extracted netlist, IN carries 12.0 fF of it, X 26.8 fF and OUT 10.3 fF. M3 and M4 share one common-centroid diffusion with a dummy finger at each end, and core and replica mirror each other about M1 and its copy.
 
 The comparison of open-loop gain and bandwidth with and without the mirror (make compare) is not built yet.

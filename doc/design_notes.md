@@ -89,7 +89,7 @@ The whole front end's noise (OUTP - OUTN referred to the input, the replica coun
 
 The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators. NMOS devices stand in one row above the ground rail and PMOS devices in one n-well below the supply rail, with a routing channel between them. Each device's source and drain strips are joined by metal2 straps inside its diffusion, a metal3 or metal5 stub runs from each strap and gate bar to the channel, and each net has one metal4 track there. X, Y, OUT and IN get track rows of their own, 1 um from their neighbours. The tall resistors stand in columns at both ends, the two feedback resistors between their mirror arrays and M1, and the replica's two caps at the right. Core and replica mirror each other about the middle, so M1 and its copy are side by side and the mirror arrays are next to them. M3 and M4 share one diffusion of 14 fingers whose drain strips run M3 M4 M3 M3 M4 M3, with a dummy finger at each end. A p-tap ring surrounds the cell, and an n-tap strip under the supply rail ties the well. The cell is 140.5 um by 35.7 um (5017 um2 as signoff measures it).
 
-`signoff run signoff/tia.toml` passes DRC, LVS and extraction, and the transimpedance row at every corner (63.0 dBOhm at ff_cold). The extraction (capacitance only) adds 442 fF of wiring, of which IN carries 12.0 fF, X 26.8 fF, OUT 10.3 fF and Y 13.8 fF (the extracted netlist of that run). N times OUT's wiring, 21 fF, stays well under 0.7 C_X, and the mirror loop gain on the extraction is 0.27 at most (stab at every corner).
+`signoff run signoff/tia.toml` passes DRC, LVS and extraction, and the transimpedance row at every corner (63.0 dBOhm at ff_cold). The extraction (capacitance only) adds 442 fF of wiring, of which IN carries 12.0 fF, X 26.8 fF, OUT 10.3 fF and Y 13.8 fF (the extracted netlist of that run). OUT's wiring adds 21 fF to N C_OUT, and the mirror loop gain, which tends to N C_OUT / C_X, is 0.27 at most on the extraction (stab in the sign-off run, every corner) against 0.7.
 
 Four failures were met on the way, each in `signoff run signoff/tia.toml` or `signoff sim` of the named bench:
 
