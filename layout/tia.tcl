@@ -214,7 +214,7 @@ proc levels {row cy wf cover signal has_supply} {
 }
 
 proc wire_mos {device cy} {
-    global pins strap via
+    global strap via
     lassign $device row name cx wf nf l strips gate slot cover
     set p [pitch $l]
     set supply [expr {$row eq "n" ? "VSS" : "VDDA"}]
@@ -286,7 +286,7 @@ proc wire_mos {device cy} {
 }
 
 proc wire_res {resistor} {
-    global pins via
+    global via
     lassign $resistor name cx w l n first last taps reverse
     set cy [expr {$::res_bottom + $l / 2.0 + 0.2}]
     if {!$::dry} { center_at $name $cy }
