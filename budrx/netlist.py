@@ -77,9 +77,10 @@ def read_subcircuits(text):
     return outside, subcircuits
 
 
-def flatten(subcircuits, name, nets=None, prefix=""):
+def flatten(subcircuits, name, nets=None, prefix="", path=()):
     """Devices of a subcircuit with every instance of the netlist's own subcircuits expanded;
-    an inner net n of instance x1 becomes x1_n, as in the extracted netlist."""
+    an inner net n of instance x1 becomes x1_n, as in the extracted netlist. Each device keeps
+    its instance path, as ngspice names it, in `path`."""
     if name.lower() not in subcircuits:
         raise MeasureError(f"the netlist has no subcircuit {name}")
     _, ports, body = subcircuits[name.lower()]
@@ -96,9 +97,10 @@ def flatten(subcircuits, name, nets=None, prefix=""):
         if device.name[0].lower() == "x" and device.kind.lower() in subcircuits:
             if device.params:
                 raise MeasureError(f"{name}: {device.name} passes parameters")
-            inner = flatten(subcircuits, device.kind, device.nets, f"{prefix}{device.name}_")
+            inner = flatten(subcircuits, device.kind, device.nets, f"{prefix}{device.name}_", (*path, device.name))
             devices.extend(inner)
             continue
+        device.path = (*path, device.name)
         device.name = f"{device.name}_{prefix[:-1]}" if prefix else device.name
         devices.append(device)
     return devices

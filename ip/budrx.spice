@@ -1,5 +1,5 @@
 .subckt budrx_analog VDDA VSS IN IREF EN_A FC OUTP OUTN
-xbias VDDA VSS IREF EN_A FC itia irep ibuf bias
+xbias VDDA VSS IREF EN_A itia irep ibuf bias
 xtia_bias VDDA VSS itia irep EN_A FC gp1 gpb vcn gls tia_bias
 xtia VDDA VSS IN x xr gp1 gpb vcn gls EN_A tia
 xbuffer VDDA VSS x xr OUTP OUTN ibuf EN_A FC buffer
