@@ -200,35 +200,13 @@ def model_card(parameters):
     return ".model budrx_fit budrx " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist_path = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if not OSDI.is_file():
-        raise MeasureError(f"{OSDI} is missing, run make build/model/budrx.osdi")
-    netlist = Path(netlist_path).read_text()
-    frontend = (ROOT / "benches/frontend.inc").read_text().replace("$ROOT", str(ROOT))
-    decks = {"header": header, "netlist": netlist_path, "root": ROOT}
-    timing = {}
-
-    # resistors as drawn
-    rf, r, rf_segments, r_segments = resistances(folder, header, netlist)
-
-    # core ac and noise
-    timing["core"] = run(folder, "core", CORE.format(frontend=frontend, **decks))
+def fit_core(folder, vdd):
+    """The core's figures and the model's parameters, from the core's ac, noise and wake runs in `folder`."""
     frequency, (zt_core, output_core, follower_core) = read_ac(folder / "core_ac.txt", 3)
     noise_frequency, (noise_core,) = read_wrdata(folder / "core_noise.txt", 1)
     core_bw = bandwidth(frequency, zt_core)
-
-    # core wake
-    pulses = light()
-    timing["wake"] = run(folder, "core_wake", WAKE.format(
-        t_enable=T_ENABLE, t_enable_end=T_ENABLE + 50e-12, t_fc=T_ENABLE + T_FC, t_fc_end=T_ENABLE + T_FC + 50e-12,
-        step=STEP, stop=T_STOP, **pulses, **decks))
     t_settle, swing, level = settling(folder / "core_wake.txt", vdd)
 
-    # fit
     gain, a1, a2 = two_pole_fit(frequency, zt_core, FIT_SPAN * core_bw)
     f0, q = natural_frequency(a1, a2)
     white, rising, flicker = noise_fit(noise_frequency, noise_core, NOISE_LOW, NOISE_HIGH)
@@ -243,54 +221,96 @@ def main():
         "buffer_gain": buffer_gain, "buffer_pole": buffer_pole, "output_level": level,
         "tau_wake": tau, "enable_level": vdd,
     }
-    card = model_card(parameters)
+    core = {
+        "zt_dbohm": level_db(frequency, zt_core, 100e6),
+        "bw": core_bw,
+        "in_int": noise_integrated(noise_frequency, noise_core, 1e9),
+        "t_settle": t_settle,
+        "swing": swing,
+        "gain": gain, "a1": a1, "a2": a2,
+        "follower": follower_gain(frequency, follower_core, zt_core),
+    }
+    return core, parameters
 
-    # the model
-    timing["model"] = run(folder, "model", MODEL.format(osdi=OSDI, model=card, vdd=vdd))
+
+def model_figures(folder, vdd, core, parameters, resistors):
+    """Figures of the model's runs in `folder` against the core's fit, with RF, R and their segment counts."""
+    rf, r, rf_segments, r_segments = resistors
     model_frequency, (zt_model, _) = read_ac(folder / "model_ac.txt", 2)
     model_noise_frequency, (noise_model,) = read_wrdata(folder / "model_noise.txt", 1)
-    timing["model_wake"] = run(folder, "model_wake", MODEL_WAKE.format(
-        osdi=OSDI, model=card, vdd=vdd, t_enable=T_ENABLE, t_enable_end=T_ENABLE + 50e-12, step=STEP, stop=T_STOP,
-        **pulses))
     model_t_settle, _, _ = settling(folder / "model_wake.txt", vdd)
     model_bw = bandwidth(model_frequency, zt_model)
 
     figures = {
-        "bw_error_pct": bandwidth_error_pct(model_bw, core_bw),
+        "bw_error_pct": bandwidth_error_pct(model_bw, core["bw"]),
         "in_int_na": 1e9 * noise_integrated(model_noise_frequency, noise_model, 1e9),
         "zt_dbohm": level_db(model_frequency, zt_model, 100e6),
         "bw_ghz": model_bw / 1e9,
-        "core_zt_dbohm": level_db(frequency, zt_core, 100e6),
-        "core_bw_ghz": core_bw / 1e9,
-        "core_in_int_na": 1e9 * noise_integrated(noise_frequency, noise_core, 1e9),
-        "t_settle_ns": 1e9 * t_settle,
-        "tau_wake_ns": 1e9 * tau,
+        "core_zt_dbohm": core["zt_dbohm"],
+        "core_bw_ghz": core["bw"] / 1e9,
+        "core_in_int_na": 1e9 * core["in_int"],
+        "t_settle_ns": 1e9 * core["t_settle"],
+        "tau_wake_ns": 1e9 * parameters["tau_wake"],
         "model_t_settle_ns": 1e9 * model_t_settle,
-        "swing_mv": 1e3 * swing,
-        "transimpedance_ohm": -gain,
-        "f0_ghz": f0 / 1e9,
-        "q": q,
-        "current_noise_pa": 1e12 * current_noise,
-        "flicker_1mhz_pa": 1e12 * flicker_current,
-        "rising_1ghz_pa": 1e12 * rising_current,
-        "buffer_gain": buffer_gain,
-        "buffer_pole_ghz": buffer_pole / 1e9,
-        "output_level_v": level,
+        "swing_mv": 1e3 * core["swing"],
+        "transimpedance_ohm": parameters["transimpedance"],
+        "f0_ghz": parameters["f0"] / 1e9,
+        "q": parameters["q"],
+        "current_noise_pa": 1e12 * parameters["current_noise"],
+        "flicker_1mhz_pa": 1e12 * parameters["flicker_current"],
+        "rising_1ghz_pa": 1e12 * parameters["rising_current"],
+        "buffer_gain": parameters["buffer_gain"],
+        "buffer_pole_ghz": parameters["buffer_pole"] / 1e9,
+        "output_level_v": parameters["output_level"],
         "rf_ohm": rf,
         "r_ohm": r,
         "rf_segments": rf_segments,
         "r_segments": r_segments,
-        "follower": follower_gain(frequency, follower_core, zt_core),
+        "follower": core["follower"],
     }
 
     # the same fit read as the FVF letter's amplifier, where its one pole can reach the peaking
     try:
-        letter = letter_parameters(gain, a1, a2, rf, r, MIRROR, figures["follower"])
+        letter = letter_parameters(core["gain"], core["a1"], core["a2"], rf, r, MIRROR, figures["follower"])
     except MeasureError as error:
         print(f"letter's form not mapped: {error}")
     else:
         figures.update({"a0": letter["a0"], "gm_ms": 1e3 * letter["gm"], "c1_ff": 1e15 * letter["c1"],
                         "cin_ff": 1e15 * (letter["cin_total"] - PHOTODIODE), "mirror_loop": letter["loop"]})
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing, run make build/model/budrx.osdi")
+    netlist = Path(netlist_path).read_text()
+    frontend = (ROOT / "benches/frontend.inc").read_text().replace("$ROOT", str(ROOT))
+    decks = {"header": header, "netlist": netlist_path, "root": ROOT}
+    timing = {}
+
+    # resistors as drawn
+    resistors = resistances(folder, header, netlist)
+
+    # core ac, noise and wake, and the fit
+    timing["core"] = run(folder, "core", CORE.format(frontend=frontend, **decks))
+    pulses = light()
+    timing["wake"] = run(folder, "core_wake", WAKE.format(
+        t_enable=T_ENABLE, t_enable_end=T_ENABLE + 50e-12, t_fc=T_ENABLE + T_FC, t_fc_end=T_ENABLE + T_FC + 50e-12,
+        step=STEP, stop=T_STOP, **pulses, **decks))
+    core, parameters = fit_core(folder, vdd)
+    card = model_card(parameters)
+
+    # the model
+    timing["model"] = run(folder, "model", MODEL.format(osdi=OSDI, model=card, vdd=vdd))
+    timing["model_wake"] = run(folder, "model_wake", MODEL_WAKE.format(
+        osdi=OSDI, model=card, vdd=vdd, t_enable=T_ENABLE, t_enable_end=T_ENABLE + 50e-12, step=STEP, stop=T_STOP,
+        **pulses))
+    figures = model_figures(folder, vdd, core, parameters, resistors)
+
     report(figures)
     (folder / "params.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     (folder / "budrx_fit.lib").write_text(card + "\n")
