@@ -11,10 +11,10 @@ rfc fc_source fc 100
 iref 0 iref_pin 50u
 rref iref_pin 0 100Meg
 xbias vdda 0 iref_pin en_a itia irep ibuf bias
-xtia_bias vdda 0 itia irep en_a fc gp1 gpb vcn gls tia_bias
+xtia_bias vdda 0 itia irep en_a fc xt gp1 gpb vcn gls tia_bias
 
 * the drawn cell, with the buffer as its load
-xtia vdda 0 in x xr gp1 gpb vcn gls en_a tia
+xtia vdda 0 in x xr gp1 gpb vcn gls en_a xt tia
 xbuffer vdda 0 x xr outp outn ibuf en_a fc buffer
 cpd in 0 300f
 coutp outp 0 100f

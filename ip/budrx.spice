@@ -1,7 +1,7 @@
 .subckt budrx_analog VDDA VSS IN IREF EN_A FC OUTP OUTN
 xbias VDDA VSS IREF EN_A itia irep ibuf bias
-xtia_bias VDDA VSS itia irep EN_A FC gp1 gpb vcn gls tia_bias
-xtia VDDA VSS IN x xr gp1 gpb vcn gls EN_A tia
+xtia_bias VDDA VSS itia irep EN_A FC xt gp1 gpb vcn gls tia_bias
+xtia VDDA VSS IN x xr gp1 gpb vcn gls EN_A xt tia
 xbuffer VDDA VSS x xr OUTP OUTN ibuf EN_A FC buffer
 
 * wire loads between blocks
@@ -17,6 +17,7 @@ cw_gp1 gp1 VSS 10f
 cw_gpb gpb VSS 10f
 cw_vcn vcn VSS 10f
 cw_gls gls VSS 10f
+cw_xt xt VSS 10f
 * outputs: 30 um to the macro edge
 cw_outp OUTP VSS 3f
 cw_outn OUTN VSS 3f

@@ -16,8 +16,8 @@ xpoff IBUF EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xpmirror mirror IBUF VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
 xpmswitch diode enb mirror VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 * one unit of the tail, 50 uA, on a footer like each of the tail's units
-xndiode diode diode foot_diode VSS sg13_lv_nmos w=3u l=0.5u ng=1
-xnfoot foot_diode EN_A VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1
+xndiode diode diode foot_diode VSS sg13_lv_nmos w=8.157u l=0.5u ng=2
+xnfoot foot_diode EN_A VSS VSS sg13_lv_nmos w=5.2u l=0.13u ng=2
 
 * tail gate filter
 * 14 kOhm, with the tail's own gate cap a corner near 10 MHz
@@ -36,10 +36,10 @@ xtailoff tail_gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tail
 * 23 units, about 1.1 mA, at least 0.15 V across it at ss_cold with X at 0.70 V
-xtail tail tail_gate foot VSS sg13_lv_nmos w=69u l=0.5u ng=23
+xtail tail tail_gate foot VSS sg13_lv_nmos w=187.6u l=0.5u ng=46
 * Footer of 23 units like the diode's. Off with the tail in power-down, it stacks
 * against the tail's leakage, about 2 uA alone at ff_hot.
-xfoot foot EN_A VSS VSS sg13_lv_nmos w=59.8u l=0.13u ng=23
+xfoot foot EN_A VSS VSS sg13_lv_nmos w=119.6u l=0.13u ng=46
 
 * reference low-pass
 * 0.5 kOhm and 0.6 pF beside the pair's gate, corner near 450 MHz. It lags XR by

@@ -1,4 +1,4 @@
-.subckt tia_bias VDDA VSS ITIA IREP EN_A FC GP1 GPB VCN GLS
+.subckt tia_bias VDDA VSS ITIA IREP EN_A FC XT GP1 GPB VCN GLS
 
 * control complements
 xinvp enb EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
@@ -43,16 +43,16 @@ xsfbp IREP fcb GPB VDDA sg13_lv_pmos w=16u ng=2 l=0.13u
 xdfbn GPB fcb GPB VSS sg13_lv_nmos w=8u l=0.13u
 xdfbp GPB FC GPB VDDA sg13_lv_pmos w=8u l=0.13u
 
-* cascode gate
-* 100 uA into a diode at the cascodes' density, standing on an rsil
-* whose drop puts M3's drain near the output level
-xpcn VCN GPB VDDA VDDA sg13_lv_pmos w=13.2u l=0.2u ng=4
-xmcn VCN VCN scn VSS sg13_lv_nmos w=4u l=0.13u
-* 4.4 kOhm, 0.44 V at typical, keeps M1 out of triode at ff_cold
-xrcn scn VSS VSS rsil w=0.5u l=315u
-* 0.6 pF holds the cascode gates of core and replica against their Cgs
+* cascode gate filter
+* The replica's load tap through 10 kOhm and 0.6 pF, corner near 25 MHz, which keeps
+* the replica's noise off the cascode gates. No source sits above VCN, which must be
+* within 0.1 V of VDDA at ss_hot.
+xrcn XT VCN VSS rsil w=0.5u l=714u
 xccn VCN VSS cap_cmim w=20u l=20u
-xocn VCN enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xscnn XT FC VCN VSS sg13_lv_nmos w=8u l=0.13u
+xscnp XT fcb VCN VDDA sg13_lv_pmos w=8u l=0.13u
+xdcnn VCN fcb VCN VSS sg13_lv_nmos w=4u l=0.13u
+xdcnp VCN FC VCN VDDA sg13_lv_pmos w=4u l=0.13u
 
 * level-shift generator
 * Node A sits one VGS of M1 above ground, and a long follower at low density puts
@@ -60,27 +60,28 @@ xocn VCN enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * so the current tracks RF and the threshold spread with no loop to settle at wake.
 * 25 uA at M1's density
 xga A GPB VDDA VDDA sg13_lv_pmos w=3.3u l=0.2u
-xma A A VSS VSS sg13_lv_nmos w=1u l=0.13u
+xma A A A1 VSS sg13_lv_nmos w=20.7u l=0.401u ng=5
+xma2 A1 A1 VSS VSS sg13_lv_nmos w=20.7u l=0.401u ng=5
 xoa A enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * L = 1 um at 2 uA/um, whose VGS falls with temperature as fast as M1's. 80 uA,
 * so that the level-shift gate line slews and settles within FC with no boost.
-xmgf df A sg VSS sg13_lv_nmos w=40u l=1u ng=8
-xrg sg VSS VSS rsil w=2u l=850u
+xmgf df A sg VSS sg13_lv_nmos w=41.1u l=0.909u ng=10
+xrg sg VSS VSS rsil w=2u l=1137u
 
 * fold
 * The follower's current is folded once, so its drain keeps its headroom while
 * the level-shift diode below it sits near 0.2 V at ss_cold. L = 1 um keeps the
 * copy within about 10% over the supply range.
-xpf df df VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=4
-xpm nf df VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=4
-xnf nf nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xnm vm0 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xpf df df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
+xpm nf df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
+xnf nf nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
+xnm vm0 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
 xof df EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xonf nf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * level-shift diode
 * half the core's source with twice its degeneration
-xpls vp0 vls sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xpls vp0 vls sls VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 xrls VDDA sls VSS rsil w=0.5u l=216.1u
 xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
@@ -89,12 +90,12 @@ xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 * slow for 0.1% within FC. While FC is high three more sinks and three more diode
 * units share vls at the same density, so the line settles four times faster and
 * is exact when they drop, one gate after the filter short has opened.
-xnm1 vm1 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xnm2 vm2 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xnm3 vm3 nf VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xpls1 vp1 vls sls1 VDDA sg13_lv_pmos w=16u l=0.2u ng=4
-xpls2 vp2 vls sls2 VDDA sg13_lv_pmos w=16u l=0.2u ng=4
-xpls3 vp3 vls sls3 VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xnm1 vm1 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
+xnm2 vm2 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
+xnm3 vm3 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
+xpls1 vp1 vls sls1 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
+xpls2 vp2 vls sls2 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
+xpls3 vp3 vls sls3 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 xrls1 VDDA sls1 VSS rsil w=0.5u l=216.1u
 xrls2 VDDA sls2 VSS rsil w=0.5u l=216.1u
 xrls3 VDDA sls3 VSS rsil w=0.5u l=216.1u
@@ -102,14 +103,14 @@ xrls3 VDDA sls3 VSS rsil w=0.5u l=216.1u
 * unit switches
 * nmos only, because vls sits 0.2 to 0.55 V. The lasting units reach vls through
 * like switches, so every drain sits alike during FC.
-xsm0 vls EN_A vm0 VSS sg13_lv_nmos w=4u l=0.13u
-xsp0 vls EN_A vp0 VSS sg13_lv_nmos w=4u l=0.13u
-xsm1 vls fcd vm1 VSS sg13_lv_nmos w=4u l=0.13u
-xsm2 vls fcd vm2 VSS sg13_lv_nmos w=4u l=0.13u
-xsm3 vls fcd vm3 VSS sg13_lv_nmos w=4u l=0.13u
-xsp1 vls fcd vp1 VSS sg13_lv_nmos w=4u l=0.13u
-xsp2 vls fcd vp2 VSS sg13_lv_nmos w=4u l=0.13u
-xsp3 vls fcd vp3 VSS sg13_lv_nmos w=4u l=0.13u
+xsm0 vls EN_A vm0 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp0 vls EN_A vp0 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsm1 vls fcd vm1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsm2 vls fcd vm2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsm3 vls fcd vm3 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp1 vls fcd vp1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp2 vls fcd vp2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp3 vls fcd vp3 VSS sg13_lv_nmos w=16u l=0.13u ng=2
 
 * level-shift gate filter
 * 30 kOhm and 0.6 pF, corner near 7 MHz with the gates and the rsil's own

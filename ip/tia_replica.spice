@@ -1,4 +1,4 @@
-.subckt tia_replica VDDA VSS XR OUTR YR GP1 GPB VCN GLS EN_A
+.subckt tia_replica VDDA VSS XR OUTR YR GP1 GPB VCN GLS EN_A XT
 
 * the core scaled by K = 2 in current: widths and caps halved, resistors doubled,
 * finger widths kept, so every node has the core's time constant
@@ -13,27 +13,30 @@ xcxr XR VSS cap_cmim w=5.2u l=5.2u
 
 * input stage
 xm1 d1 INR VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8
-xmc XR VCN d1 VSS sg13_lv_nmos w=28u l=0.13u ng=4
-* 0.74 um longer than 113 um in all makes up for the contact heads, which do not double
-xr1 VDDA r1 VSS rsil w=1.5u l=21.695u
-xr2 r1 r2 VSS rsil w=1.5u l=21.695u
-xr3 r2 r3 VSS rsil w=1.5u l=21.695u
-xr4 r3 r4 VSS rsil w=1.5u l=21.695u
-xr5 r4 XR VSS rsil w=1.5u l=21.695u
+xmc XR VCN d1 VSS sg13_lv_nmos w=26.6u l=0.13u ng=4
+* 0.74 um longer than 113 um in all makes up for the contact heads, which do not
+* double. The tap XT sits 55% of the way down from VDDA and sets the cascode gates,
+* so M1's and M3's drains follow X over the corners. Its three upper segments are
+* shorter and its two lower ones longer, so the whole keeps the value of five.
+xr1 VDDA r1 VSS rsil w=1.5u l=19.77u
+xr2 r1 r2 VSS rsil w=1.5u l=19.77u
+xr3 r2 XT VSS rsil w=1.5u l=19.77u
+xr4 XT r4 VSS rsil w=1.5u l=24.58u
+xr5 r4 XR VSS rsil w=1.5u l=24.58u
 xi1 XR GP1 VDDA VDDA sg13_lv_pmos w=46.2u l=0.2u ng=14
 
 * fvf
-xmf YR XR OUTR VSS sg13_lv_nmos w=8u l=0.3u ng=2
-xib YR GPB VDDA VDDA sg13_lv_pmos w=3.3u l=0.2u
-xm4 OUTR YR VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xmf YR XR OUTR VSS sg13_lv_nmos w=6.23u l=0.433u ng=1
+xib YR GPB VDDA VDDA sg13_lv_pmos w=3.57u l=0.2u
+xm4 OUTR YR VSS VSS sg13_lv_nmos w=2.23u l=0.13u ng=1
 xoy YR enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * mirror, N = 2
-xm3 d3 YR VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xm3c XR VCN d3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xdm1 VSS YR VSS VSS sg13_lv_nmos w=4u l=0.13u
-xdm2 VSS YR VSS VSS sg13_lv_nmos w=4u l=0.13u
-xi2 XR GP1 VDDA VDDA sg13_lv_pmos w=29.7u l=0.2u ng=9
+xm3 d3 YR VSS VSS sg13_lv_nmos w=4.47u l=0.13u ng=2
+xm3c XR VCN d3 VSS sg13_lv_nmos w=8.09u l=0.13u ng=2
+xdm1 VSS YR VSS VSS sg13_lv_nmos w=2.23u l=0.13u
+xdm2 VSS YR VSS VSS sg13_lv_nmos w=2.23u l=0.13u
+xi2 XR GP1 VDDA VDDA sg13_lv_pmos w=19.43u l=0.2u ng=9
 
 * feedback resistor
 * two of the core's resistors in series, so the ratio holds at every corner
@@ -55,7 +58,7 @@ xrfb7 rfb6 rfb7 VSS rsil w=0.5u l=14.83u
 xrfb8 rfb7 INR VSS rsil w=0.5u l=14.83u
 
 * level shift
-xils INR GLS sls VDDA sg13_lv_pmos w=16u l=0.2u ng=4
+xils INR GLS sls VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 * narrow, for little capacitance on the source, which must follow VDDA at 100 MHz;
 * 4.1 um longer than twice the core's width ratio for the contact heads
 xrls1 VDDA ls1 VSS rsil w=0.5u l=18.43u
