@@ -40,6 +40,30 @@ op
 """
 
 
+def ladder_figures(entries, log):
+    """Node levels, the least saturation margin, D3 - OUT, the mirror's ratio and the bias
+    units' worst error, from the operating point's printed lines."""
+    levels = {}
+    for line in log.splitlines():
+        match = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)$", line.strip())
+        if match:
+            levels[match.group(1).lower()] = float(match.group(2))
+    missing = [net for net in NODES.values() if net.lower() not in levels]
+    if missing:
+        raise MeasureError(f"no level for {', '.join(missing)}")
+    figures = {name: levels[net.lower()] for name, net in NODES.items()}
+
+    values = read_values(log)
+    least, off = margins(entries, values, TOP)
+    role, margin = worst({name: record[0] for name, record in least.items()}, "min")
+    figures["margin_min_mv"] = 1e3 * margin
+    figures["d3_out_mv"] = 1e3 * (figures["m3_drain_v"] - figures["out_v"])
+    figures["mirror_ratio"] = current(entries, values, TOP, "tia.core.m3") / current(entries, values, TOP, "tia.core.m4")
+    units = [current(entries, values, TOP, f"{unit}{index}.mirror") for unit in UNITS for index in range(1, 5)]
+    figures["unit_error_pct"] = 100 * max(abs(unit / IREF_SHARE - 1) for unit in units)
+    return figures, least, off, role
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -69,26 +93,10 @@ def main():
     if run.returncode != 0 or re.search(r"^Error|error:", log, re.MULTILINE):
         raise MeasureError("ngspice failed, see ladder.log")
 
-    levels = {}
-    for line in log.splitlines():
-        match = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)$", line.strip())
-        if match:
-            levels[match.group(1).lower()] = float(match.group(2))
-    missing = [net for net in NODES.values() if net.lower() not in levels]
-    if missing:
-        raise MeasureError(f"no level for {', '.join(missing)}")
-    figures = {name: levels[net.lower()] for name, net in NODES.items()}
-
-    values = read_values(log)
-    least, off = margins(entries, values, TOP)
-    role, margin = worst({name: record[0] for name, record in least.items()}, "min")
-    figures["margin_min_mv"] = 1e3 * margin
-    figures["d3_out_mv"] = 1e3 * (figures["m3_drain_v"] - figures["out_v"])
-    figures["mirror_ratio"] = current(entries, values, TOP, "tia.core.m3") / current(entries, values, TOP, "tia.core.m4")
-    units = [current(entries, values, TOP, f"{unit}{index}.mirror") for unit in UNITS for index in range(1, 5)]
-    figures["unit_error_pct"] = 100 * max(abs(unit / IREF_SHARE - 1) for unit in units)
+    figures, least, off, role = ladder_figures(entries, log)
 
     rows = sorted(least.items(), key=lambda item: item[1][0])
+    margin = least[role][0]
     table = "\n".join(f"{name:34s} {1e3 * margin:7.1f} mV  vds {abs(found['vds']):.3f}  vdsat {found['vdss']:.3f}  "
                       f"ids {1e6 * abs(found['ids']):8.1f} uA" for name, (margin, found) in rows)
     (folder / "margins.txt").write_text(table + "\n")

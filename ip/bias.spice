@@ -11,13 +11,13 @@
 * than the mirror's and the share moves with the corner.
 xmgate gate gate VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
 * the drop to the cascode gate sets the mirrors' drains
-xrcascode cascode gate VSS rsil w=0.5u l=500u
+xrcascode cascode gate VSS rsil w=0.5u l=1550u
 * the drop above it keeps the reference's cascode in saturation
 xrdrain IREF cascode VSS rsil w=0.5u l=400u
 * 44 uA, eight fingers of the unit's nine
-xmref source_ref gate VSS VSS sg13_lv_nmos w=7.84u l=0.2u ng=8
+xmref source_ref gate VSS VSS sg13_lv_nmos w=7.8u l=0.2u ng=8
 * eight ninths of the unit's cascode
-xmcref IREF cascode source_ref VSS sg13_lv_nmos w=192u l=0.3u ng=48
+xmcref IREF cascode source_ref VSS sg13_lv_nmos w=48u l=0.2u ng=24
 
 * sink units
 * Every unit is a copy of the reference under a drain switch of two stacked
@@ -42,14 +42,8 @@ xubuf4 VSS gate cascode EN_A IBUF bias_unit
 .ends bias
 
 .subckt bias_unit VSS GATE CASCODE SWITCH LINE
-* 50 uA at 5.6 uA/um. L = 0.2 um for its lower saturation voltage, because the
-* stack under the tia's diode has 0.48 V at ss_hot.
 xmirror source GATE VSS VSS sg13_lv_nmos w=9u l=0.2u ng=9
-* The switches sit between mirror and cascode, so the cascode's source stays near
-* its working level in power-down and its large gate takes little charge from the
-* shared cascode line at wake. 60 um each, so the pair drops under 10 mV.
-xswitch1 middle SWITCH source VSS sg13_lv_nmos w=60u l=0.13u ng=6
-xswitch2 drain SWITCH middle VSS sg13_lv_nmos w=60u l=0.13u ng=6
-* 0.23 uA/um, for a saturation voltage of 0.14 V at ss_hot
-xcascode LINE CASCODE drain VSS sg13_lv_nmos w=216u l=0.3u ng=54
+xcascode drain CASCODE source VSS sg13_lv_nmos w=54u l=0.2u ng=27
+xswitch1 middle SWITCH drain VSS sg13_lv_nmos w=60u l=0.13u ng=6
+xswitch2 LINE SWITCH middle VSS sg13_lv_nmos w=60u l=0.13u ng=6
 .ends bias_unit

@@ -74,8 +74,8 @@ xrg sg VSS VSS rsil w=2u l=1137u
 * copy within about 10% over the supply range.
 xpf df df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
 xpm nf df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
-xnf nf nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
-xnm vm0 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
+xnf nf nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
+xnm vm0 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xof df EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xonf nf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
@@ -90,9 +90,9 @@ xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 * slow for 0.1% within FC. While FC is high three more sinks and three more diode
 * units share vls at the same density, so the line settles four times faster and
 * is exact when they drop, one gate after the filter short has opened.
-xnm1 vm1 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
-xnm2 vm2 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
-xnm3 vm3 nf VSS VSS sg13_lv_nmos w=25.5u l=1.69u ng=6
+xnm1 vm1 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
+xnm2 vm2 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
+xnm3 vm3 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xpls1 vp1 vls sls1 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 xpls2 vp2 vls sls2 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 xpls3 vp3 vls sls3 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
