@@ -42,13 +42,23 @@ xtail tail tail_gate foot VSS sg13_lv_nmos w=69u l=0.5u ng=23
 xfoot foot EN_A VSS VSS sg13_lv_nmos w=59.8u l=0.13u ng=23
 
 * reference low-pass
-* 0.5 kOhm and 0.6 pF beside the pair's gate, corner near 450 MHz. It lags XR by
-* about 0.35 ns, so no error of XR is held past READY, and it needs no switch. A
-* lower corner would keep more of the replica's noise out, but then the reference
-* lags the supply ripple that X and XR share, and the ripple left at 100 MHz at
-* ss_cold passes 50 uA/V at the input.
-xrref XR reference VSS rsil w=2u l=140u
-xcref reference VSS cap_cmim w=20u l=20u
+* The reference follows XR up to about 50 MHz and the replica's noise above that
+* stays out of the output. X follows VDDA at 100 MHz with a phase lead of 40 to 70
+* degrees, so part of the filter's cap returns to VDDA through the ripple node,
+* which leads VDDA, and the reference keeps the ripple that it no longer takes from XR.
+* 6 kOhm, because a smaller resistor loads XR enough to slow the replica's loop; rppd
+* for its low temperature coefficient, which holds the corner and the ripple's phase.
+* A longer lag than 3.2 ns costs wake error, a shorter one output noise.
+xrref XR reference VSS rppd w=1u l=23u
+* about 0.55 pF with the ripple path and the pair's gate
+xcref reference VSS cap_cmim w=12u l=12u
+
+* ripple path
+* bottom plate on the ripple node, away from the reference
+xcripple reference ripple cap_cmim w=13u l=13u
+* 1.1 pF into 500 Ohm, a corner near 240 MHz
+xcsupply VDDA ripple cap_cmim w=27u l=27u
+xrripple ripple VSS VSS rppd w=4u l=7.5u
 
 * pair and loads
 * 0.55 mA each. 60 um keeps about 90 fF on X, which the tia's bandwidth at ss_hot

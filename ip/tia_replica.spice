@@ -8,8 +8,8 @@ xinvn enb EN_A VSS VSS sg13_lv_nmos w=1u l=0.13u
 * dummy input
 * 150 fF in place of the photodiode
 xcin INR VSS cap_cmim w=10u l=10u
-* half the buffer pair's gate and its wiring, which X carries and XR does not
-xcxr XR VSS cap_cmim w=5.2u l=5.2u
+* XR carries no cap of its own: the reference filter's 6 kOhm loads it in place of
+* half the buffer pair's gate, and the replica's loops then cross closest to the core's
 
 * input stage
 xm1 d1 INR VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8
