@@ -17,5 +17,10 @@ print all > noise_shares.txt
 noise v(outp,outn) iin dec 50 1meg 10g
 setplot noise5
 wrdata noise_output.txt inoise_spectrum
+
+* each device's part of the output noise over the averaging band
+noise v(outp,outn) iin lin 400 10meg 1g 1
+setplot noise8
+print all > noise_output_shares.txt
 .endc
 .end

@@ -7,9 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from budrx.measure import (MeasureError, noise_average, noise_integrated, noise_ratio, read_wrdata,  # noqa: E402
                            report)
+from budrx.noise import side_shares  # noqa: E402
 
 DEVICE = re.compile(r"^onoise_total_n\.xfrontend\.([\w.]+)\.(?:nsg13_lv_nmos|nsg13_lv_pmos|nr1) = (\S+)$")
 TOTAL = re.compile(r"^onoise_total = (\S+)$")
+TIA = "xfrontend.xtia"
 
 
 def shares(path, average, count=5):
@@ -42,6 +44,10 @@ def main():
     output = 1e12 * noise_average(frequency, density, 10e6, 1e9)
     figures["out_avg_pa"] = output
     figures["out_to_core"] = noise_ratio(output, average)
+    # power over 10 MHz to 1 GHz at the output, replica found by connectivity from XR
+    _, replica = side_shares((folder / "noise_output_shares.txt").read_text(), (folder / "cells.spice").read_text(),
+                             "tia", TIA)
+    figures["out_replica_share"] = replica
     figures.update(shares(folder / "noise_shares.txt", average))
     report(figures)
 

@@ -8,7 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from budrx.measure import MeasureError, double_injection, phase_margin, read_wrdata, report, worst  # noqa: E402
+from budrx.measure import (MeasureError, crossing_ratio, double_injection, phase_margin, read_wrdata,  # noqa: E402
+                           report, worst)
 from budrx.netlist import Cut, find, flatten, read_subcircuits, write_cell  # noqa: E402
 
 CELL = "tia"
@@ -109,6 +110,12 @@ def main():
             figures[f"{name}_peak_ghz"] = frequency[np.argmax(np.abs(loop))] / 1e9
     figures["pm_min_deg"] = worst(margins, "min")[1]
     figures["mirror_loop_gain"] = worst(peaks, "max")[1]
+
+    # replica against core, and the core's fvf against its tia loop
+    for loop in ("tia", "fvf"):
+        figures[f"replica_{loop}_crossing_ratio"] = crossing_ratio(figures, f"replica_{loop}_crossing_ghz",
+                                                                   f"core_{loop}_crossing_ghz")
+    figures["fvf_to_tia_crossover"] = crossing_ratio(figures, "core_fvf_crossing_ghz", "core_tia_crossing_ghz")
     report(figures)
 
 

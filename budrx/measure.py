@@ -355,6 +355,15 @@ def worst(figures, sense):
     return name, figures[name]
 
 
+def crossing_ratio(figures, numerator, denominator):
+    """One loop's unity-gain crossing over another's; a loop that never crosses has no ratio."""
+    for name in (numerator, denominator):
+        value = figures.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} has no crossing to compare")
+    return figures[numerator] / figures[denominator]
+
+
 def report(figures):
     for name, figure in figures.items():
         print(f"{name} = {figure:.6g}")

@@ -8,7 +8,7 @@ from budrx.measure import MeasureError
 # because extraction keeps no order between them.
 MOS = ("diffusion", "gate", "diffusion", "bulk")
 RESISTOR = ("end", "end", "bulk")
-TERMINALS = {"sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS, "rsil": RESISTOR}
+TERMINALS = {"sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS, "rsil": RESISTOR, "rppd": RESISTOR, "rhigh": RESISTOR}
 Cut = namedtuple("Cut", "kind terminal net other other_net")
 
 

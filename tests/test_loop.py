@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from budrx.measure import MeasureError, double_injection, phase_margin
+from budrx.measure import MeasureError, crossing_ratio, double_injection, phase_margin
 
 
 def probe_runs(gain, source, load):
@@ -68,3 +68,18 @@ def test_phase_margin_of_two_crossings_is_the_least(first, second):
     margin, crossing = phase_margin(frequency, loop)
     assert margin == pytest.approx(min(first, second), abs=0.5)
     assert crossing == pytest.approx(1e6 if first < second else 1e8, rel=0.02)
+
+
+def test_crossing_ratio_is_the_first_over_the_second():
+    figures = {"replica_tia_crossing_ghz": 0.7, "core_tia_crossing_ghz": 0.8}
+    assert crossing_ratio(figures, "replica_tia_crossing_ghz", "core_tia_crossing_ghz") == pytest.approx(0.875)
+    assert crossing_ratio(figures, "core_tia_crossing_ghz", "replica_tia_crossing_ghz") == pytest.approx(8 / 7)
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -0.5, float("nan")])
+def test_crossing_ratio_needs_both_crossings(value):
+    figures = {"core_fvf_crossing_ghz": 1.35}
+    if value is not None:
+        figures["core_tia_crossing_ghz"] = value
+    with pytest.raises(MeasureError):
+        crossing_ratio(figures, "core_fvf_crossing_ghz", "core_tia_crossing_ghz")
