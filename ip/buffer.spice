@@ -48,7 +48,7 @@ xfoot foot EN_A VSS VSS sg13_lv_nmos w=59.8u l=0.13u ng=23
 * which leads VDDA, and the reference keeps the ripple that it no longer takes from XR.
 * 6 kOhm, because a smaller resistor loads XR enough to slow the replica's loop; rppd
 * for its low temperature coefficient, which holds the corner and the ripple's phase.
-* A longer lag than 3.2 ns costs wake error, a shorter one output noise.
+* A lag longer than about 3.3 ns costs wake error, a shorter one output noise.
 xrref XR reference VSS rppd w=1u l=23u
 * about 0.55 pF with the ripple path and the pair's gate
 xcref reference VSS cap_cmim w=12u l=12u
