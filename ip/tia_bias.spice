@@ -7,9 +7,6 @@ xinvn enb EN_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * FC turns the switches off
 xfcp fcb FC VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 xfcn fcb FC VSS VSS sg13_lv_nmos w=4u l=0.13u
-* a copy of FC one gate later, so the level-shift boost drops after its filter short opens
-xfdp fcd fcb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-xfdn fcd fcb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * injection diode
 * 200 uA at 7.5 uA/um, the length of the mirrors it feeds
@@ -85,11 +82,11 @@ xpls vp0 vls sls VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 xrls VDDA sls VSS rsil w=0.5u l=216.1u
 xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* level-shift fast charge
-* The degenerated diode alone settles the gate line with about 4 ns at ss_hot, too
-* slow for 0.1% within FC. While FC is high three more sinks and three more diode
-* units share vls at the same density, so the line settles four times faster and
-* is exact when they drop, one gate after the filter short has opened.
+* level-shift units
+* Three more sinks and three more diode units share vls at the same density whenever
+* EN_A is high, so the gate line settles four times faster during FC. They stay on
+* after FC, because units that drop at FC's fall kicked vls by 80 mV and left 5 mV
+* on GLS through its filter.
 xnm1 vm1 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xnm2 vm2 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xnm3 vm3 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
@@ -101,16 +98,15 @@ xrls2 VDDA sls2 VSS rsil w=0.5u l=216.1u
 xrls3 VDDA sls3 VSS rsil w=0.5u l=216.1u
 
 * unit switches
-* nmos only, because vls sits 0.2 to 0.55 V. The lasting units reach vls through
-* like switches, so every drain sits alike during FC.
+* nmos only, because vls sits 0.2 to 0.55 V
 xsm0 vls EN_A vm0 VSS sg13_lv_nmos w=16u l=0.13u ng=2
 xsp0 vls EN_A vp0 VSS sg13_lv_nmos w=16u l=0.13u ng=2
-xsm1 vls fcd vm1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
-xsm2 vls fcd vm2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
-xsm3 vls fcd vm3 VSS sg13_lv_nmos w=16u l=0.13u ng=2
-xsp1 vls fcd vp1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
-xsp2 vls fcd vp2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
-xsp3 vls fcd vp3 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsm1 vls EN_A vm1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsm2 vls EN_A vm2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsm3 vls EN_A vm3 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp1 vls EN_A vp1 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp2 vls EN_A vp2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsp3 vls EN_A vp3 VSS sg13_lv_nmos w=16u l=0.13u ng=2
 
 * level-shift gate filter
 * 30 kOhm and 0.6 pF, corner near 7 MHz with the gates and the rsil's own

@@ -11,6 +11,8 @@ import post_noise  # noqa: E402
 
 from budrx.measure import MeasureError  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 # .noise dec 50 from 1 MHz to 10 GHz, as the deck runs it, with the decades exact
 FREQUENCY = 1e6 * 10 ** (np.arange(201) / 50)
 LOW, HIGH = 10e6, 1e9
@@ -44,11 +46,14 @@ def noise_run(folder, average=5e-12, white=9e-24, bump=9e-22, ratio=1.2, devices
     # a device's own parts carry a suffix, which the ranking leaves out
     lines.append("onoise_total_n.xfrontend.xtia.xcore.xm1.nsg13_lv_nmos_flicker = 9.0e-04")
     (folder / "noise_shares.txt").write_text("\n".join(lines) + "\n")
+    # the output's per-device run on the small tia of the replica share's tests: 8 of 25 parts
+    (folder / "noise_output_shares.txt").write_text((CASES / "noise_output_shares.txt").read_text())
+    (folder / "cells.spice").write_text((CASES / "noise_tia_schematic.spice").read_text())
 
     integral = white * (HIGH - FREQUENCY[0]) + slope * (HIGH ** 2 - FREQUENCY[0] ** 2) / 2
     integral += bump * ((LOW - FREQUENCY[0]) - (LOW ** 2 - FREQUENCY[0] ** 2) / (2 * LOW))
     figures = {"in_avg_pa": 1e12 * average, "in_int_na": 1e9 * math.sqrt(integral),
-               "out_avg_pa": 1e12 * ratio * average, "out_to_core": ratio}
+               "out_avg_pa": 1e12 * ratio * average, "out_to_core": ratio, "out_replica_share": 8 / 25}
     largest = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:5]
     for name, value in largest:
         figures[f"share_{name.rsplit('.', 1)[0].replace('.', '_')}_pa"] = 1e12 * average * value / total
@@ -66,7 +71,7 @@ def test_post_noise_figures_of_a_known_density(tmp_path, monkeypatch, capsys):
     figures, others = run_post_noise(tmp_path, monkeypatch, capsys)
     assert others == []
     assert list(figures) == list(expected)
-    assert list(figures)[4:] == ["share_xtia_xcore_xils_pa", "share_xtia_xcore_xrf_pa", "share_xtia_xcore_xm1_pa",
+    assert list(figures)[5:] == ["share_xtia_xcore_xils_pa", "share_xtia_xcore_xrf_pa", "share_xtia_xcore_xm1_pa",
                                  "share_xbuffer_xm5_pa", "share_xbias_xm3_pa"]
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-5), name
@@ -91,6 +96,8 @@ def test_post_noise_averages_over_the_band_only(tmp_path, monkeypatch, capsys):
     ("noise_output.txt", "1e6 5e-12\n1e7 5e-12\n5e8 5e-12\n"),
     ("noise_shares.txt", None),
     ("noise_shares.txt", "onoise_total_n.xfrontend.xtia.xcore.xrf.nr1 = 3.0e-04\n"),
+    ("noise_output_shares.txt", None),
+    ("cells.spice", "garbled\n"),
 ])
 def test_post_noise_refuses_a_missing_or_garbled_file(tmp_path, monkeypatch, capsys, file, text):
     noise_run(tmp_path)
