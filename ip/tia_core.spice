@@ -9,7 +9,7 @@ xinvn enb EN_A VSS VSS sg13_lv_nmos w=1u l=0.13u
 * about 2.8 mA; 96 um because gm1 sets the bandwidth at ss_hot more than the gate cap does
 xm1 D1 IN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=16
 * 56 um: less drain cap on X, and still out of triode with M1 at ff_cold, where 48 um fails
-xmc X VCN D1 VSS sg13_lv_nmos w=53.2u l=0.13u ng=8
+xmc X VCN D1 VSS sg13_lv_nmos w=53.6u l=0.13u ng=8
 * load R about 265 Ohm, 3 um wide for up to 2.5 mA, N R / RF = 0.30. It is
 * drawn as five segments, each shortened so that the extra contact heads keep
 * the value of one 113 um bar; the other resistors are split the same way.
@@ -25,23 +25,23 @@ xi1 X GP1 VDDA VDDA sg13_lv_pmos w=92.4u l=0.2u ng=28
 * fvf
 * follower at 3 uA/um, weak inversion keeps X low. L = 0.3 um because it works
 * with about 0.2 V across it and its output conductance lowers the follower's gain.
-xmf Y X OUT VSS sg13_lv_nmos w=12.5u l=0.433u ng=2
+xmf Y X OUT VSS sg13_lv_nmos w=12.4u l=0.43u ng=2
 * fvf bias 50 uA, a quarter of the diode, for an fvf loop fast enough that the peaking
 * stays under 2 dB at ff_cold
-xib Y GPB VDDA VDDA sg13_lv_pmos w=7.15u l=0.2u ng=2
+xib Y GPB VDDA VDDA sg13_lv_pmos w=7.2u l=0.2u ng=2
 * shunt device, short channel for speed
-xm4 OUT Y VSS VSS sg13_lv_nmos w=4.47u l=0.13u ng=2
+xm4 OUT Y VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2
 xoy Y enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * mirror, N = 2
-xm3 D3 Y VSS VSS sg13_lv_nmos w=8.94u l=0.13u ng=4
+xm3 D3 Y VSS VSS sg13_lv_nmos w=8.8u l=0.13u ng=4
 * cascode holds the mirror drain at the output level
-xm3c X VCN D3 VSS sg13_lv_nmos w=16.2u l=0.13u ng=4
+xm3c X VCN D3 VSS sg13_lv_nmos w=16u l=0.13u ng=4
 * end dummies of the mirror array, on the array's shared gate
-xdm1 VSS Y VSS VSS sg13_lv_nmos w=2.23u l=0.13u
-xdm2 VSS Y VSS VSS sg13_lv_nmos w=2.23u l=0.13u
+xdm1 VSS Y VSS VSS sg13_lv_nmos w=2.2u l=0.13u
+xdm2 VSS Y VSS VSS sg13_lv_nmos w=2.2u l=0.13u
 * cancels the mirror DC, 2.25 times the diode
-xi2 X GP1 VDDA VDDA sg13_lv_pmos w=38.85u l=0.2u ng=18
+xi2 X GP1 VDDA VDDA sg13_lv_pmos w=39.6u l=0.2u ng=18
 
 * feedback resistor about 1.74 kOhm, the least that holds 62.5 dBOhm at ff_cold
 xrf1 OUT rf1 VSS rsil w=0.5u l=14.83u

@@ -13,30 +13,30 @@ xcin INR VSS cap_cmim w=10u l=10u
 
 * input stage
 xm1 d1 INR VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8
-xmc XR VCN d1 VSS sg13_lv_nmos w=26.6u l=0.13u ng=4
+xmc XR VCN d1 VSS sg13_lv_nmos w=26.8u l=0.13u ng=4
 * 0.74 um longer than 113 um in all makes up for the contact heads, which do not
 * double. The tap XT sits 55% of the way down from VDDA and sets the cascode gates,
 * so M1's and M3's drains follow X over the corners. Its three upper segments are
 * shorter and its two lower ones longer, so the whole keeps the value of five.
-xr1 VDDA r1 VSS rsil w=1.5u l=19.77u
-xr2 r1 r2 VSS rsil w=1.5u l=19.77u
-xr3 r2 XT VSS rsil w=1.5u l=19.77u
-xr4 XT r4 VSS rsil w=1.5u l=24.58u
-xr5 r4 XR VSS rsil w=1.5u l=24.58u
+xr1 VDDA r1 VSS rsil w=1.5u l=19.78u
+xr2 r1 r2 VSS rsil w=1.5u l=19.78u
+xr3 r2 XT VSS rsil w=1.5u l=19.78u
+xr4 XT r4 VSS rsil w=1.5u l=24.57u
+xr5 r4 XR VSS rsil w=1.5u l=24.57u
 xi1 XR GP1 VDDA VDDA sg13_lv_pmos w=46.2u l=0.2u ng=14
 
 * fvf
-xmf YR XR OUTR VSS sg13_lv_nmos w=6.23u l=0.433u ng=1
-xib YR GPB VDDA VDDA sg13_lv_pmos w=3.57u l=0.2u
-xm4 OUTR YR VSS VSS sg13_lv_nmos w=2.23u l=0.13u ng=1
+xmf YR XR OUTR VSS sg13_lv_nmos w=6.2u l=0.43u ng=1
+xib YR GPB VDDA VDDA sg13_lv_pmos w=3.6u l=0.2u
+xm4 OUTR YR VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1
 xoy YR enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * mirror, N = 2
-xm3 d3 YR VSS VSS sg13_lv_nmos w=4.47u l=0.13u ng=2
-xm3c XR VCN d3 VSS sg13_lv_nmos w=8.09u l=0.13u ng=2
-xdm1 VSS YR VSS VSS sg13_lv_nmos w=2.23u l=0.13u
-xdm2 VSS YR VSS VSS sg13_lv_nmos w=2.23u l=0.13u
-xi2 XR GP1 VDDA VDDA sg13_lv_pmos w=19.43u l=0.2u ng=9
+xm3 d3 YR VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2
+xm3c XR VCN d3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xdm1 VSS YR VSS VSS sg13_lv_nmos w=2.2u l=0.13u
+xdm2 VSS YR VSS VSS sg13_lv_nmos w=2.2u l=0.13u
+xi2 XR GP1 VDDA VDDA sg13_lv_pmos w=19.8u l=0.2u ng=9
 
 * feedback resistor
 * two of the core's resistors in series, so the ratio holds at every corner
