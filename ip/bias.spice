@@ -11,13 +11,13 @@
 * than the mirror's and the share moves with the corner.
 xmgate gate gate VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
 * the drop to the cascode gate sets the mirrors' drains
-xrcascode cascode gate VSS rsil w=0.5u l=1550u
+xrcascode cascode gate VSS rsil w=0.5u l=1300u
 * the drop above it keeps the reference's cascode in saturation
 xrdrain IREF cascode VSS rsil w=0.5u l=400u
 * 44 uA, eight fingers of the unit's nine
 xmref source_ref gate VSS VSS sg13_lv_nmos w=7.8u l=0.2u ng=8
 * eight ninths of the unit's cascode
-xmcref IREF cascode source_ref VSS sg13_lv_nmos w=48u l=0.2u ng=24
+xmcref IREF cascode source_ref VSS sg13_lv_nmos w=48u l=0.25u ng=24
 
 * sink units
 * Every unit is a copy of the reference under a drain switch of two stacked
@@ -43,7 +43,7 @@ xubuf4 VSS gate cascode EN_A IBUF bias_unit
 
 .subckt bias_unit VSS GATE CASCODE SWITCH LINE
 xmirror source GATE VSS VSS sg13_lv_nmos w=9u l=0.2u ng=9
-xcascode drain CASCODE source VSS sg13_lv_nmos w=54u l=0.2u ng=27
+xcascode drain CASCODE source VSS sg13_lv_nmos w=54u l=0.25u ng=27
 xswitch1 middle SWITCH drain VSS sg13_lv_nmos w=60u l=0.13u ng=6
 xswitch2 LINE SWITCH middle VSS sg13_lv_nmos w=60u l=0.13u ng=6
 .ends bias_unit

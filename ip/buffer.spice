@@ -42,23 +42,30 @@ xtail tail tail_gate foot VSS sg13_lv_nmos w=187.6u l=0.5u ng=46
 xfoot foot EN_A VSS VSS sg13_lv_nmos w=119.6u l=0.13u ng=46
 
 * reference low-pass
-* The reference follows XR up to about 50 MHz and the replica's noise above that
-* stays out of the output. X follows VDDA at 100 MHz with a phase lead of 40 to 70
-* degrees, so part of the filter's cap returns to VDDA through the ripple node,
-* which leads VDDA, and the reference keeps the ripple that it no longer takes from XR.
-* 6 kOhm, because a smaller resistor loads XR enough to slow the replica's loop; rppd
-* for its low temperature coefficient, which holds the corner and the ripple's phase.
-* A lag longer than about 3.3 ns costs wake error, a shorter one output noise.
-xrref XR reference VSS rppd w=1u l=23u
-* about 0.55 pF with the ripple path and the pair's gate
+* The reference follows XR up to about 50 MHz, so the replica's noise above that stays
+* out of the output. At 100 MHz X follows VDDA with a large quadrature part, so the
+* filter's cap is split three ways: to VSS, to VDDA for the in-phase part, and to a
+* ripple node that leads VDDA for the quadrature part. The reference then keeps the
+* ripple that it no longer takes from XR.
+* 6.5 kOhm, because a smaller resistor loads XR enough to slow the replica's loop. A
+* lag longer than about 3.3 ns costs wake error, a shorter one output noise.
+xrref XR reference VSS rsil w=0.5u l=465u
 xcref reference VSS cap_cmim w=12u l=12u
+xcvdd VDDA reference cap_cmim w=6.5u l=6.5u
+
+* damper on XR
+* 0.5 kOhm and 0.2 pF give the replica's FVF loop the damping that the core's X takes
+* from the pair's gate and tail. Without it the replica's FVF loop had 44.5 degrees at
+* ff_cold against the core's 59.
+xrdamp XR damp VSS rsil w=1u l=70u
+xcdamp damp VSS cap_cmim w=12u l=12u
 
 * ripple path
 * bottom plate on the ripple node, away from the reference
-xcripple reference ripple cap_cmim w=13u l=13u
-* 1.1 pF into 500 Ohm, a corner near 240 MHz
-xcsupply VDDA ripple cap_cmim w=27u l=27u
-xrripple ripple VSS VSS rppd w=4u l=7.5u
+xcripple reference ripple cap_cmim w=11.5u l=11.5u
+* 1.5 pF into 0.5 kOhm, a corner near 200 MHz
+xcsupply VDDA ripple cap_cmim w=31.25u l=31.25u
+xrripple ripple VSS VSS rsil w=2u l=143u
 
 * pair and loads
 * 0.55 mA each. 60 um keeps about 90 fF on X, which the tia's bandwidth at ss_hot

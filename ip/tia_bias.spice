@@ -73,7 +73,6 @@ xpf df df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
 xpm nf df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
 xnf nf nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xnm vm0 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
-xof df EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xonf nf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * level-shift diode
