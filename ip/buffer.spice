@@ -50,6 +50,13 @@ xfoot foot EN_A VSS VSS sg13_lv_nmos w=119.6u l=0.13u ng=46
 * 6.5 kOhm, because a smaller resistor loads XR enough to slow the replica's loop. A
 * lag longer than about 3.3 ns costs wake error, a shorter one output noise.
 xrref XR reference VSS rsil w=0.5u l=465u
+* The filter is shorted during FC, so the reference starts READY's window settled
+* and not 8 mV off at ss_hot, where the rsil's lag is longest. Half-size dummies on
+* the reference side take back the switches' charge.
+xsrn XR FC reference VSS sg13_lv_nmos w=4u l=0.13u
+xsrp XR fcb reference VDDA sg13_lv_pmos w=4u l=0.13u
+xdrn reference fcb reference VSS sg13_lv_nmos w=2u l=0.13u
+xdrp reference FC reference VDDA sg13_lv_pmos w=2u l=0.13u
 xcref reference VSS cap_cmim w=12u l=12u
 xcvdd VDDA reference cap_cmim w=6.5u l=6.5u
 
