@@ -31,7 +31,7 @@ xpdb IREP IREP VDDA VDDA sg13_lv_pmos w=26.4u l=0.2u ng=8
 xpdboff IREP EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * bias gate filter
-* for IB, the cascode branch and the level-shift generator
+* for IB and the level-shift generator
 xrfb IREP GPB VSS rsil w=0.5u l=715u
 xcfb GPB VDDA cap_cmim w=10u l=10u
 xofb GPB EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
