@@ -19,6 +19,9 @@ ifneq ($(shell echo '$(VDD)' | grep -Eq '^[0-9]+([.][0-9]+)?$$' && echo '$(VDD)'
 $(error VDD=$(VDD) is not a supply from 1.08 to 1.32 V)
 endif
 endif
+ifeq ($(filter tt ss ff ss_cold ss_hot ff_cold ff_hot,$(CORNER)),)
+$(error CORNER=$(CORNER) is not one of tt, ss, ff, ss_cold, ss_hot, ff_cold, ff_hot)
+endif
 ifeq ($(CORNER),tt)
 corner_name := tt
 else ifneq ($(filter ss ff,$(CORNER)),)

@@ -54,8 +54,9 @@ def main():
             figures[f"swing_{name}_mv"] = 1e3 * swing
             figures[f"one_{name}_mv"] = 1e3 * high
             figures[f"zero_{name}_mv"] = 1e3 * low
-    figures["t_ready_ns"], figures["ready_margin_ns"] = wake_worst(delays, margins)
-    report(figures)
+    # the two row figures first, where a reader of a cut line sees them
+    worst = dict(zip(("t_ready_ns", "ready_margin_ns"), wake_worst(delays, margins)))
+    report({**worst, **figures})
 
 
 if __name__ == "__main__":

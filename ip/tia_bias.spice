@@ -33,14 +33,14 @@ xpdboff IREP EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 * bias gate filter
 * for IB and the level-shift generator
 xrfb IREP GPB VSS rsil w=0.5u l=715u
-xcfb GPB VDDA cap_cmim w=10u l=10u
+* 1.2 pF, so that the short's charge at FC's fall moves GPB by under 0.8 mV at every
+* corner; 0.15 pF left 14 mV at ff_hot and 2.2 mV at the output at READY
+xcfb GPB VDDA cap_cmim w=28u l=28u
 xofb GPB EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xsfbn IREP FC GPB VSS sg13_lv_nmos w=16u ng=2 l=0.13u
-* The pmos half is twice the nmos half, so that their charges at FC's fall leave GPB
-* within 2.4 mV (settle bench, ss corners); equal halves left 3.4 mV.
-xsfbp IREP fcb GPB VDDA sg13_lv_pmos w=32u ng=2 l=0.13u
+xsfbp IREP fcb GPB VDDA sg13_lv_pmos w=16u ng=2 l=0.13u
 xdfbn GPB fcb GPB VSS sg13_lv_nmos w=8u l=0.13u
-xdfbp GPB FC GPB VDDA sg13_lv_pmos w=16u l=0.13u
+xdfbp GPB FC GPB VDDA sg13_lv_pmos w=8u l=0.13u
 
 * cascode gate filter
 * The replica's load tap through 10 kOhm and 0.6 pF, corner near 25 MHz, which keeps

@@ -37,9 +37,9 @@ def removed_names(case):
 
 def test_widths_of_the_design_schematic():
     widths = schematic_widths((ROOT / "ip/tia_core.spice").read_text())
-    assert widths["xm3"] == pytest.approx((32e-6, 32e-6))
-    assert widths["xm3c"] == pytest.approx((12e-6, 12e-6))
-    assert widths["xi2"] == pytest.approx((59.4e-6, 151.8e-6))
+    assert widths["xm3"] == pytest.approx((8.8e-6, 8.8e-6))
+    assert widths["xm3c"] == pytest.approx((16e-6, 16e-6))
+    assert widths["xi2"] == pytest.approx((39.6e-6, 132e-6))
 
 
 def test_schematic_loses_exactly_the_core_mirror():

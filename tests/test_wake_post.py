@@ -131,7 +131,7 @@ def test_post_wake_figures_of_known_wakes(tmp_path, monkeypatch, capsys):
     names = ["i_pd_ua"]
     for name in runs:
         names += [f"t_ready_{name}_ns", f"margin_{name}_ns", f"swing_{name}_mv", f"one_{name}_mv", f"zero_{name}_mv"]
-    assert list(figures) == names + ["t_ready_ns", "ready_margin_ns"]
+    assert list(figures) == ["t_ready_ns", "ready_margin_ns"] + names
 
     assert figures["i_pd_ua"] == pytest.approx(1e6 * current, rel=1e-5)
     for name, values in expected.items():

@@ -5,16 +5,16 @@ BUDRX is a hard-macro optical receiver front end on IHP SG13G2 for the optical I
 ```
             VDDA                                          VDDD
  IREF --> [bias] --ITIA, IREP, IBUF--> tia, buffer          |
- EN ----> [sequencer] --EN_A, FC--> bias, tia, buffer  CLK -+-> [sequencer] --> READY
+ EN ----> [sequencer] --EN_A, FC--> analog blocks     CLK -+-> [sequencer] --> READY
  IN  ----> [tia_core] --X-------------------------\
            (PD 300 fF)                              >--[buffer]--> OUTP, OUTN (100 fF each)
-           [tia_replica] --XR--(450 MHz low-pass)-/
+           [tia_replica] --XR--(50 MHz low-pass)--/
            [tia_bias] --gate lines and the level-shift gate, shared by core and replica
 ```
 
 The mirror returns N times the input current into the load resistor R of the common-source stage, which raises the open-loop gain to (gm1 + N/RF) R / (1 - N R/RF) without extra headroom (S. Mizuno, F. Naito and M. Nakamura, "Bandwidth enhancement technique for TIA using flipped voltage follower", IEICE Electronics Express 14(10), 2017, Section 3). The design keeps N R/RF near 0.3 and judges it as the peak gain of the broken positive loop.
 
-Core and replica share every gate line and the level-shift gate, so a line that is still settling after a wake moves X and XR alike and leaves the differential output alone. The level-shift current comes from an open-loop generator that tracks RF and the threshold spread, and the reference follows XR through a fixed low-pass with no switch.
+Core and replica share every gate line, the level-shift gate and the cascode gate, so a line that is still settling after a wake moves X and XR alike and leaves the differential output alone. The level-shift current comes from an open-loop generator whose current falls with temperature, so that the output node sits near 0.3 V at every corner and X stays inside the window that keeps every device in saturation. The cascode gate is a tap on the replica's load resistor, so the drains of M1 and M3 follow X over the corners. The reference follows XR through a low-pass near 50 MHz, which keeps the replica's noise out of the output; part of its capacitance returns to VDDA directly and part through a node that leads VDDA, so that it still follows the supply ripple that X carries.
 
 ## Results
 
@@ -90,7 +90,7 @@ The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic devic
 | IREF | input | 50 uA reference current into the pin, from a source on its own supply |
 | EN | input | lane enable, asynchronous, active high |
 | CLK | input | 100 MHz clock with a duty cycle of 45 to 55%, running in power-down too |
-| READY | output | high 40 to 45.5 ns after EN (45.99 ns at most in the sign-off run's wake bench, at ss_cold), once every output level is within 5% of its settled value at 2 and 20 uApp |
+| READY | output | high 40 to 46.5 ns after EN over the allowed duty cycle and clock phase, once every output level is within 5% of its settled value at 2 and 20 uApp |
 | OUTP, OUTN | output | differential output, each loaded with 100 fF; OUTP rises with light |
 
 The sequencer counts both edges of the gated clock from EN. FC ends 10 ns before READY, 30 to 35.5 ns after EN. EN low clears everything at once, so READY and FC fall with EN and a new enable starts the count again. The eye and receive benches start the light before EN and judge their PRBS7 period from the first whole bit after READY.
@@ -99,7 +99,7 @@ The photocurrent is unipolar. A dark bit gives a differential output near zero a
 
 ## Use
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45, Magic 8.3 with the kit's device generators, OpenVAF for the Verilog-A model, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45, Magic 8.3 with the kit's device generators, OpenVAF for the Verilog-A model, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. `signoff sim` and the make targets that call it call a row "met on the schematic" whenever any listed block is still a schematic. The bias, tia_bias and buffer blocks are not drawn, so every row carries those words even when the tia in the run is the extraction; the last line of each make target names the netlist of every block.
 
 ```
 make eye                 # PRBS7 at 20 uApp through the whole receiver, at typical
