@@ -100,15 +100,33 @@ proc mos {row name type wf nf l strips gate {cover 100}} {
 }
 
 # resistors: n segments side by side in series, the first one starting
-# at the bottom; a tap {k net} is the joint before segment k
+# at the bottom; a tap {k net} is the joint before segment k. l is one
+# length or a list of n, and each run of equal lengths is one generator cell.
 set resistors {}
 proc res {name w l n first last {taps {}} {reverse 0}} {
     global cursor resistors
-    set params [list w $w l $l nx $n snake 0 guard 0 vias 0 bar 0]
-    set bbox [place $name rsil $cursor $params]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    if {[llength $l] == 1} { set l [lrepeat $n $l] }
+    set p [expr {$w + 0.18}]
+    set width [expr {$n * $w + ($n - 1) * 0.18}]
+    set start 0
+    set part 0
+    while {$start < $n} {
+        set end $start
+        while {$end + 1 < $n && [lindex $l [expr {$end + 1}]] == [lindex $l $start]} { incr end }
+        set count [expr {$end - $start + 1}]
+        set cell [expr {$part ? "${name}_$part" : $name}]
+        set left [expr {$reverse ? $cursor + $width - ($end + 1) * $p + 0.18 : $cursor + $start * $p}]
+        set params [list w $w l [lindex $l $start] nx $count snake 0 guard 0 vias 0 bar 0]
+        set bbox [place $cell rsil $left $params]
+        select cell $cell
+        move e [expr {$left - [lindex $bbox 0]}]um
+        select clear
+        lappend cells [list $cell [lindex $l $start]]
+        set start [expr {$end + 1}]
+        incr part
+    }
     set cx [expr {$cursor + $width / 2.0}]
-    lappend resistors [list $name $cx $w $l $n $first $last $taps $reverse]
+    lappend resistors [list $name $cx $w $l $n $first $last $taps $reverse $cells]
     set cursor [expr {$cursor + max($width, $::stub_pitch) + 0.8}]
 }
 
@@ -133,53 +151,54 @@ res xr 3 21.565 5 X VDDA {} 1
 set cursor [expr {$cursor + 1.0}]
 set cursor_n $cursor
 mos n xinvn sg13_lv_nmos 1 1 0.13 [alt 1 VSS xcore_enb] EN_A
-mos n xm3c sg13_lv_nmos 3 4 0.13 [alt 4 D3 X] VCN 50
-mos n xmc sg13_lv_nmos 7 8 0.13 [alt 8 D1 X] VCN 30
+mos n xm3c sg13_lv_nmos 4 4 0.13 [alt 4 D3 X] VCN 30
+mos n xmc sg13_lv_nmos 6.7 8 0.13 [alt 8 D1 X] VCN 30
 mos n xoy sg13_lv_nmos 1 1 0.13 [alt 1 VSS Y] xcore_enb
 set mf_x $cursor
-mos n xmf sg13_lv_nmos 4 4 0.3 [alt 4 OUT Y] X 50
-# mirror array: a dummy finger at each end, then M3 M4 M3 M3 M4 M3 by drain strip
-mos n xmirror sg13_lv_nmos 4 14 0.13 \
-    {VSS VSS D3 VSS OUT VSS D3 VSS D3 VSS OUT VSS D3 VSS VSS} Y 50
+mos n xmf sg13_lv_nmos 6.2 2 0.43 [alt 2 OUT Y] X 50
+# mirror array: a dummy finger at each end, then M3 M4 M3 by drain strip
+mos n xmirror sg13_lv_nmos 2.2 8 0.13 {VSS VSS D3 VSS OUT VSS D3 VSS VSS} Y 70
 res xrf 0.5 14.83 8 OUT IN
 mos n xm1 sg13_lv_nmos 6 16 0.13 [alt 16 VSS D1] IN 50
 set middle [expr {$cursor - 0.3}]
 mos n xm1r sg13_lv_nmos 6 8 0.13 [alt 8 VSS xreplica_d1] xreplica_inr 50
 res xrfr 0.5 14.83 16 OUTR xreplica_inr {{8 xreplica_rfmid}} 1
-mos n xmirrorr sg13_lv_nmos 4 8 0.13 \
-    {VSS VSS xreplica_d3 VSS OUTR VSS xreplica_d3 VSS VSS} YR 50
+# M4's single finger would need its drain at the diffusion's end, so it
+# stands beside the replica's array
+mos n xmirrorr sg13_lv_nmos 2.2 4 0.13 {VSS VSS xreplica_d3 VSS VSS} YR 50
+mos n xm4r sg13_lv_nmos 2.2 1 0.13 [alt 1 VSS OUTR] YR 50
 set mfr_x $cursor
-mos n xmfr sg13_lv_nmos 4 2 0.3 [alt 2 OUTR YR] XR 50
+mos n xmfr sg13_lv_nmos 6.2 1 0.43 [alt 1 OUTR YR] XR 50
 mos n xoyr sg13_lv_nmos 1 1 0.13 [alt 1 VSS YR] xreplica_enb
-mos n xmcr sg13_lv_nmos 7 4 0.13 [alt 4 xreplica_d1 XR] VCN 30
-mos n xm3cr sg13_lv_nmos 3 2 0.13 [alt 2 xreplica_d3 XR] VCN 50
+mos n xmcr sg13_lv_nmos 6.7 4 0.13 [alt 4 xreplica_d1 XR] VCN 30
+mos n xm3cr sg13_lv_nmos 4 2 0.13 [alt 2 xreplica_d3 XR] VCN 30
 mos n xinvnr sg13_lv_nmos 1 1 0.13 [alt 1 VSS xreplica_enb] EN_A
 set end_n $cursor
 
 # pmos row, mirrored about the same middle
 set cursor $cursor_n
 mos p xinvp sg13_lv_pmos 1 1 0.13 [alt 1 VDDA xcore_enb] EN_A
-mos p xi2 sg13_lv_pmos 3.3 18 0.2 [alt 18 VDDA X] GP1 30
+mos p xi2 sg13_lv_pmos 2.2 18 0.2 [alt 18 VDDA X] GP1 40
 set cursor [expr {max($cursor, $mf_x)}]
-mos p xib sg13_lv_pmos 3.3 2 0.2 [alt 2 VDDA Y] GPB 50
+mos p xib sg13_lv_pmos 3.6 2 0.2 [alt 2 VDDA Y] GPB 50
 mos p xi1 sg13_lv_pmos 3.3 28 0.2 [alt 28 VDDA X] GP1 30
-mos p xils sg13_lv_pmos 4 8 0.2 [alt 8 xcore_sls IN] GLS 50
+mos p xils sg13_lv_pmos 4 8 0.13 [alt 8 xcore_sls IN] GLS 30
 set cursor [expr {max($cursor, $middle + 0.3)}]
-mos p xilsr sg13_lv_pmos 4 4 0.2 [alt 4 xreplica_sls xreplica_inr] GLS 50
+mos p xilsr sg13_lv_pmos 4 4 0.13 [alt 4 xreplica_sls xreplica_inr] GLS 30
 mos p xi1r sg13_lv_pmos 3.3 14 0.2 [alt 14 VDDA XR] GP1 30
 set cursor [expr {max($cursor, $mfr_x)}]
-mos p xibr sg13_lv_pmos 3.3 1 0.2 [alt 1 VDDA YR] GPB 50
-mos p xi2r sg13_lv_pmos 3.3 9 0.2 [alt 9 VDDA XR] GP1 30
+mos p xibr sg13_lv_pmos 3.6 1 0.2 [alt 1 VDDA YR] GPB 50
+mos p xi2r sg13_lv_pmos 2.2 9 0.2 [alt 9 VDDA XR] GP1 40
 mos p xinvpr sg13_lv_pmos 1 1 0.13 [alt 1 VDDA xreplica_enb] EN_A
 set end_p $cursor
 
 set cursor [expr {max($end_n, $end_p) + 1.0}]
-res xrr 1.5 21.695 5 XR VDDA
+res xrr 1.5 {24.57 24.57 19.78 19.78 19.78} 5 XR VDDA {{2 XT}}
 res xrlsr 0.5 18.43 11 xreplica_sls VDDA
 set caps_x [expr {$cursor + 3.0}]
 
 # caps of the replica, in a column at the right
-set caps {{xcin 10 xreplica_inr} {xcxr 5.2 XR}}
+set caps {{xcin 10 xreplica_inr}}
 foreach cap $caps {
     lassign $cap name size net
     place $name cap_cmim $caps_x [list w $size l $size]
@@ -196,7 +215,7 @@ proc widest {row} {
 set res_bottom 1.6
 set y_n [expr {$res_bottom + 0.37 + [widest n] / 2.0}]
 set channel_bottom [expr {$y_n + [widest n] / 2.0 + 1.4}]
-set rf_top [expr {$res_bottom + [lindex [lsearch -inline -index 0 $resistors xrf] 3] + 0.4}]
+set rf_top [expr {$res_bottom + [tcl::mathfunc::max {*}[lindex [lsearch -inline -index 0 $resistors xrf] 3]] + 0.4}]
 
 # transistor wiring, pins recorded for the channel
 proc levels {row cy wf cover signal has_supply} {
@@ -287,28 +306,34 @@ proc wire_mos {device cy} {
 
 proc wire_res {resistor} {
     global via
-    lassign $resistor name cx w l n first last taps reverse
-    set cy [expr {$::res_bottom + $l / 2.0 + 0.2}]
-    if {!$::dry} { center_at $name $cy }
+    lassign $resistor name cx w l n first last taps reverse cells
+    foreach cell $cells {
+        lassign $cell cell length
+        if {!$::dry} { center_at $cell [expr {$::res_bottom + $length / 2.0 + 0.2}] }
+    }
     set p [expr {$reverse ? -($w + 0.18) : $w + 0.18}]
-    set bottom [expr {$cy - $l / 2.0 - 0.2}]
-    set top [expr {$cy + $l / 2.0 + 0.2}]
+    set bottom $::res_bottom
     set h [expr {$w / 2.0 - 0.02}]
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {$cx + ($i - ($n - 1) / 2.0) * $p}]
+        set top [expr {$bottom + [lindex $l $i] + 0.4}]
+        lappend tops $top
         rect metal1 [expr {$x - $h}] [expr {$bottom - 0.13}] [expr {$x + $h}] [expr {$bottom + 0.13}]
         rect metal1 [expr {$x - $h}] [expr {$top - 0.13}] [expr {$x + $h}] [expr {$top + 0.13}]
         if {$i < $n - 1} {
+            if {$i % 2 == 0 && [lindex $l $i] != [lindex $l [expr {$i + 1}]]} {
+                error "$name: segments $i and [expr {$i + 1}] meet at the top but differ in length"
+            }
             set y [expr {$i % 2 ? $bottom : $top}]
             hwire metal1 $x [expr {$x + $p}] $y 0.26
         }
     }
     set ends [list [list $first [expr {$cx - ($n - 1) / 2.0 * $p}] $bottom]]
-    lappend ends [list $last [expr {$cx + ($n - 1) / 2.0 * $p}] [expr {$n % 2 ? $top : $bottom}]]
+    lappend ends [list $last [expr {$cx + ($n - 1) / 2.0 * $p}] [expr {$n % 2 ? [lindex $tops end] : $bottom}]]
     foreach tap $taps {
         lassign $tap k net
         set x [expr {$cx + ($k - 0.5 - ($n - 1) / 2.0) * $p}]
-        lappend ends [list $net $x [expr {($k - 1) % 2 ? $bottom : $top}]]
+        lappend ends [list $net $x [expr {($k - 1) % 2 ? $bottom : [lindex $tops $k]}]]
     }
     foreach end $ends {
         lassign $end net x y
@@ -361,7 +386,7 @@ set dry 0
 
 # channel: one metal4 track a net, nets packed left to right
 # the signal nodes get a track row of their own, away from their neighbours
-set quiet {X Y OUT IN}
+set quiet {X Y OUT IN XR}
 set widths {X 0.8 IN 0.6 OUT 0.6 XR 0.6 xreplica_inr 0.6 OUTR 0.6}
 set span [dict create]
 foreach p $pins {
@@ -411,7 +436,7 @@ set channel_top [expr {max($y, $rf_top + 0.5)}]
 set y_p [expr {$channel_top + 1.4 + [widest p] / 2.0}]
 set res_top 0
 foreach resistor $resistors {
-    set res_top [expr {max($res_top, $res_bottom + [lindex $resistor 3] + 0.6)}]
+    set res_top [expr {max($res_top, $res_bottom + [tcl::mathfunc::max {*}[lindex $resistor 3]] + 0.6)}]
 }
 set vdda_low [expr {max($y_p + [widest p] / 2.0 + 0.6, $res_top + 0.5)}]
 set vdda_y [expr {$vdda_low + 0.5}]
@@ -492,7 +517,7 @@ proc port_label {name layer x y} {
 }
 port_label VSS metal2 [expr {$width / 2.0}] 0.5
 port_label VDDA metal2 [expr {$width / 2.0}] $vdda_y
-foreach net {IN X XR GP1 GPB VCN GLS EN_A} {
+foreach net {IN X XR GP1 GPB VCN GLS EN_A XT} {
     lassign [dict get $span $net] low high y
     port_label $net metal4 [expr {$low - 0.1}] $y
 }
