@@ -11,7 +11,7 @@ snap internal
 # sizes in um
 set via 0.2
 set pad 0.4
-set stub 0.4
+set stub 0.3
 set stub_pitch 0.8
 set strap 0.22
 set track_space 0.3
