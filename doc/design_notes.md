@@ -87,16 +87,19 @@ The whole front end's noise (OUTP - OUTN referred to the input, the replica coun
 
 ## Drawn tia
 
-The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators. NMOS devices stand in one row above the ground rail and PMOS devices in one n-well below the supply rail, with a routing channel between them. Each device's source and drain strips are joined by metal2 straps inside its diffusion, a metal3 or metal5 stub runs from each strap and gate bar to the channel, and each net has one metal4 track there. X, Y, OUT and IN get track rows of their own, 1 um from their neighbours. The tall resistors stand in columns at both ends, the two feedback resistors between their mirror arrays and M1, and the replica's two caps at the right. Core and replica mirror each other about the middle, so M1 and its copy are side by side and the mirror arrays are next to them. M3 and M4 share one diffusion of 14 fingers whose drain strips run M3 M4 M3 M3 M4 M3, with a dummy finger at each end. A p-tap ring surrounds the cell, and an n-tap strip under the supply rail ties the well. The cell is 140.5 um by 35.7 um (5017 um2 as signoff measures it).
+The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators. NMOS devices stand in one row above the ground rail and PMOS devices in one n-well below the supply rail, with a routing channel between them. Each device's source and drain strips are joined by metal2 straps inside its diffusion, a 0.3 um metal3 or metal5 stub runs from each strap and gate bar to the channel, and each net has one metal4 track there. X, Y, OUT, IN and XR get track rows of their own, 1 um from their neighbours. The tall resistors stand in columns at both ends, the two feedback resistors between their mirror arrays and M1, and the replica's input cap at the right. Core and replica mirror each other about the middle, so M1 and its copy are side by side and the mirror arrays are next to them. In the core, M3 and M4 share one diffusion of eight 2.2 um fingers whose drain strips run M3 M4 M3, with a dummy finger at each end. The replica's array holds M3's two fingers between its two dummies, and its M4 stands beside it as a single finger, because a single finger's drain would have to end the diffusion. The replica's load is drawn from XR as two 24.57 um segments and then three 19.78 um segments to VDDA, one generator cell for each length, so that every joint lies between segments of equal length. XT is taken from the joint at the bottom between the two groups and labelled on its metal4 track like the other ports. The metal1 strips cover 30% of the finger width in I1, MC, M3C and the level-shift PMOS, 40% in I2, whose 2.2 um fingers leave too little room between its X strap and the supply drops at 30%, 70% in the core's mirror array, which needs three strap levels in 2.2 um, and 50% elsewhere. A p-tap ring surrounds the cell, and an n-tap strip under the supply rail ties the well. The cell is 137.3 um by 37.0 um (5042 um2 as signoff measures it).
 
-`signoff run signoff/tia.toml` passes DRC, LVS and extraction, and the transimpedance row at every corner (63.0 dBOhm at ff_cold). The extraction (capacitance only) adds 442 fF of wiring, of which IN carries 12.0 fF, X 26.8 fF, OUT 10.3 fF and Y 13.8 fF (the extracted netlist of that run). OUT's wiring adds 21 fF to N C_OUT, and the mirror loop gain, which tends to N C_OUT / C_X, is 0.27 at most on the extraction (stab in the sign-off run, every corner) against 0.7.
+`signoff run signoff/tia.toml` passes DRC, LVS and extraction, and the transimpedance row at every corner (63.0 dBOhm at ff_cold). The extraction (capacitance only) adds 420 fF of wiring, of which IN carries 11.9 fF, X 26.0 fF, OUT 8.4 fF, Y 11.3 fF, XR 22.0 fF and XT 1.5 fF (the extracted netlist of that run, each coupling cap counted on both its nets). OUT's wiring adds 17 fF to N C_OUT. The mirror loop gain of 0.27 at most against 0.7 (stab, every corner) was measured on the previous drawing, where OUT's wiring added 21 fF.
 
-Four failures were met on the way, each in `signoff run signoff/tia.toml` or `signoff sim` of the named bench:
+Seven failures were met on the way, each in `signoff run signoff/tia.toml` or `signoff sim` of the named bench:
 
 1. The kit's rsil model adds a contact head at each end of every segment, so a resistor split into segments reads high. Each segment is shortened by the heads' equivalent length (1.29 to 1.34 um a joint, from the model's resistance against length at tt), and the schematic carries the same segments, so that LVS compares like with like and both netlists simulate the drawn resistor.
-2. The dummy fingers of the mirror array share its gate bar, so their gate is Y and LVS does not drop them as shorted devices. They are in the schematic too (two 4 um devices on Y in core and replica).
+2. The dummy fingers of the mirror array share its gate bar, so their gate is Y and LVS does not drop them as shorted devices. They are in the schematic too (two 2.2 um devices on Y in core and replica).
 3. The first floorplan put 50 fF of wiring on X and gave 0.999 GHz at ss_hot (ac). Most of it was coupling between the metal1 strips of I1, I2 and MC, which ran the whole finger width, and a track that crossed the cell from R at the far end. The strips of those devices now cover 30% of the finger width (50% elsewhere), R's chain starts at the end nearest the rows, IB sits over MF so that Y stays short, and the four signal nets have rows of their own. X came down to 26.8 fF and the bandwidth to 1.036 GHz.
 4. The first cut placed the left resistor column 0.4 um from the p-tap ring. The resistor's EXTBlock reaches beyond its poly and came closer to the ring's pSD than the 0.31 um rule allows (KLayout DRC). The resistors start 0.4 um further in.
+5. In the redraw for the frozen sizes, XR's track was first packed between the replica's level-shift source and M3's drain, 0.3 um from each, and XR carried 28.0 fF. XR now has a track row of its own (23.9 fF, 22.0 fF with the narrower stubs), because it has no cap of its own any more and its wiring alone loads the replica's loop there.
+6. The level-shift PMOS at 0.13 um puts its source and drain strips closer, and IN rose from 12.0 to 12.8 fF. Its strips now cover 30% of the finger width, which gave 12.1 fF.
+7. Peaking at ff_cold (ac) was 2.31 dB on the first extraction of the redraw against 1.82 dB on the schematic. Y's wiring carries nearly all of the difference: ngspice on a copy of that run's ff_cold deck gives 1.48 dB with Y's extracted caps left out, and 1.95 dB with only the 3.1 fF between Y and OUT left out. Part of that coupling lies between the long parallel stubs in the channel, so the stubs are now 0.3 um wide instead of 0.4 um. Y fell from 12.2 to 11.3 fF and the peaking to 2.23 dB, still over the plan's budget of 2 dB. A 1 um stub pitch in place of 0.8 um took Y only to 10.9 fF for 5% more width and was not kept.
 
 The rows on both netlists, from `signoff sim` of ac, noise and stab at every corner on the schematic (`--schematic`, no wire loads inside the tia) and on the extraction; both include the top level's wire loads:
 
