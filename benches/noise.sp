@@ -9,7 +9,9 @@ setplot noise1
 wrdata noise.txt inoise_spectrum
 
 * each device's part of the output noise over the averaging band
-noise v(xfrontend.x) iin lin 400 10meg 1g 1
+* a dec sweep, because ngspice's sum over a lin sweep came out nan for one device's
+* correlated gate noise at ss_hot; the two agree to 1e-5 where both are finite
+noise v(xfrontend.x) iin dec 100 10meg 1g 1
 setplot noise4
 print all > noise_shares.txt
 
@@ -19,7 +21,7 @@ setplot noise5
 wrdata noise_output.txt inoise_spectrum
 
 * each device's part of the output noise over the averaging band
-noise v(outp,outn) iin lin 400 10meg 1g 1
+noise v(outp,outn) iin dec 100 10meg 1g 1
 setplot noise8
 print all > noise_output_shares.txt
 .endc

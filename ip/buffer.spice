@@ -43,13 +43,11 @@ xfoot foot EN_A VSS VSS sg13_lv_nmos w=119.6u l=0.13u ng=46
 
 * reference low-pass
 * The reference follows XR up to about 50 MHz, so the replica's noise above that stays
-* out of the output. At 100 MHz X follows VDDA with a large quadrature part, so the
-* filter's cap is split three ways: to VSS, to VDDA for the in-phase part, and to a
-* ripple node that leads VDDA for the quadrature part. The reference then keeps the
-* ripple that it no longer takes from XR.
-* 6.5 kOhm, because a smaller resistor loads XR enough to slow the replica's loop. A
-* lag longer than about 3.3 ns costs wake error, a shorter one output noise.
-xrref XR reference VSS rsil w=0.5u l=465u
+* out of the output. At 100 MHz X follows VDDA with a large quadrature part, so part of
+* the filter's cap returns to a ripple node that leads VDDA, and the reference keeps the
+* ripple that it no longer takes from XR. The split is tuned on the extracted tia, whose
+* wiring moves X's response to the supply.
+xrref XR reference VSS rsil w=0.5u l=307u
 * The filter is shorted during FC, so the reference starts READY's window settled
 * and not 8 mV off at ss_hot, where the rsil's lag is longest. Half-size dummies on
 * the reference side take back the switches' charge.
@@ -57,8 +55,7 @@ xsrn XR FC reference VSS sg13_lv_nmos w=4u l=0.13u
 xsrp XR fcb reference VDDA sg13_lv_pmos w=4u l=0.13u
 xdrn reference fcb reference VSS sg13_lv_nmos w=2u l=0.13u
 xdrp reference FC reference VDDA sg13_lv_pmos w=2u l=0.13u
-xcref reference VSS cap_cmim w=12u l=12u
-xcvdd VDDA reference cap_cmim w=6.5u l=6.5u
+xcref reference VSS cap_cmim w=20u l=20u
 
 * damper on XR
 * 0.5 kOhm and 0.2 pF give the replica's FVF loop the damping that the core's X takes
@@ -69,10 +66,10 @@ xcdamp damp VSS cap_cmim w=12u l=12u
 
 * ripple path
 * bottom plate on the ripple node, away from the reference
-xcripple reference ripple cap_cmim w=11.5u l=11.5u
-* 1.5 pF into 0.5 kOhm, a corner near 200 MHz
+xcripple reference ripple cap_cmim w=13u l=13u
+* 1.5 pF into 0.6 kOhm, a corner near 170 MHz
 xcsupply VDDA ripple cap_cmim w=31.25u l=31.25u
-xrripple ripple VSS VSS rsil w=2u l=143u
+xrripple ripple VSS VSS rsil w=2u l=175u
 
 * pair and loads
 * 0.55 mA each. 60 um keeps about 90 fF on X, which the tia's bandwidth at ss_hot

@@ -8,36 +8,60 @@ The first cut set the level shift with a servo in the replica and fed the buffer
 
 The present tia follows one rule: every slow node that moves X moves XR the same way at the same time.
 
-- One local bias block (ip/tia_bias.spice) makes the gate lines of core and replica together: the injection gate GP1 (I1, I2), the bias gate GPB (IB, the cascode branch, the generator), the cascode gate VCN and the level-shift gate GLS. A line that is still settling moves X and XR alike, and its noise reaches both.
-- The replica is the core scaled by K = 2 with the same finger widths. Resistors that must double are two of the core's in series (RF) or carry a length correction for their contact heads (R, the level-shift degeneration), because a plain doubling left the replica's OUT 0.4 to 1.2 mV off the core's (hand runs of an operating point at every corner). A cap of half the buffer pair's gate sits on XR. The dark level is now 0.09 to 0.13 mV at the output at every corner (same runs).
-- The reference follows XR through a fixed 0.5 kOhm and 0.6 pF low-pass with no switch.
+- One local bias block (ip/tia_bias.spice) makes the gate lines of core and replica together: the injection gate GP1 (I1, I2), the bias gate GPB (IB and the generator), the cascode gate VCN and the level-shift gate GLS. A line that is still settling moves X and XR alike, and its noise reaches both. VCN is a tap on the replica's load (section DC window), so it too is shared.
+- The replica is the core scaled by K = 2 with the same finger widths. Resistors that must double are two of the core's in series (RF) or carry a length correction for their contact heads (R, the level-shift degeneration), because a plain doubling left the replica's OUT 0.4 to 1.2 mV off the core's (hand runs of an operating point at every corner). The dark level was 0.09 to 0.13 mV at the output at every corner (same runs).
+- The reference follows XR through a low-pass near 50 MHz (section Reference path of revision 3 below), shorted during FC.
 - VLS comes from an open-loop generator (next section), so no loop has to settle at wake.
 
-## Level-shift generator and output ladder
+## DC window
 
-Without a level shift, OUT sits at IN, one VGS of M1, and X = OUT + VGS(MF) comes to about 1.26 V at ss_cold. A current ILS into IN through RF places OUT near 0.3 V. ILS comes from a PMOS with rsil degeneration whose gate is GLS, the filtered VLS, referred to VDDA by the filter cap. The generator puts VGS(M1) - VGS(follower) across an rsil with a long follower at low density, folds the current once and feeds a degenerated diode that is half the core's level-shift source.
+The ladder bench (benches/ladder.py, a command bench) reads VDS, VDSAT and the drain current of every MOS device of the front end from an operating point, and reports VDS - VDSAT by role. On the extraction the tia's devices are renumbered fingers, so each is given the role of the schematic device with the same kind, gate and pair of diffusion nets (devices on the same nets, such as I1 and I2, share a role). Switches, enable devices and dummies are left out, and so are devices that carry under 0.1 uA, which are named in the bench's output. The figure margin_min_mv is the least margin over the rest, and margins.txt in the run folder lists every role.
 
-Three failures were met on the way, each in hand runs of the operating point at every corner:
+The first drawn revision had the reference and every sink unit of the bias block in triode at every corner, MC, M3C and the buffer's tail in triode at ff_hot, and the VCN source in triode at the ss corners (design review, third round). Five changes set the levels:
 
-1. A follower at low density in weak inversion made (IN - OUT) rise 40 to 60 mV from 0 C to 100 C, so OUT spread from 0.43 V at ss_cold to 0.29 V at ff_hot. A long follower (L = 1 um) at 2 uA/um has nearly the temperature slope of M1's VGS, which flattened the current.
-2. The follower's drain could not share the level-shift diode's node, which sits near 0.2 V at ss_cold, so the current is folded. Folding mirrors in weak inversion copied it with errors of -10% at 1.08 V and +19% at 1.32 V, because the drains of the two sides sit at different voltages. Strong inversion at L = 0.5 um holds the error to a few percent.
-3. With mirrors at L = 1 to 4 um the chain's gates took 15 to 20 ns to charge at wake (settle bench, ss_hot). The generator now runs at 80 uA with L = 0.5 um mirrors.
+1. **Level shift.** OUT should sit near 0.3 V at every corner, where it spanned 0.23 to 0.38 V, so the level-shift current must fall with temperature and hold over the process. The generator now puts VGS(A) - VGS(follower) across an rsil, where A is two stacked diodes at low density (20.7 um at L = 0.4 um, 25 uA). Their VGS falls with temperature twice as fast as the follower's, so the current falls by about a third from 0 C to 100 C. The rsil of the generator and RF track each other, so the level shift is VGS-like and not RF-like.
+2. **Cascode gate.** D1 and D3 must follow X: at ff_hot X is lowest and MC needs its VDS, at ss_cold X is highest and M1 and M3 need theirs. VCN is the tap 55% of the way down the replica's load resistor, so VCN = 0.45 VDDA + 0.55 XR, filtered through 10 kOhm and 0.6 pF. It needs no source: VCN must be 0.91 to 0.98 V, within 0.1 V of VDDA at ss_hot, where no PMOS source is saturated.
+3. **FVF.** M4 at 4.4 um (M3 8.8 um) raises Y by about 70 mV, so MF keeps its VDS at ff_hot with OUT at 0.3 V. MF is 12.4 um at L = 0.43 um, IB 7.2 um.
+4. **Bias block.** The reference splits IREF: a ninth into a gate diode through two rsils and the rest into a diode-connected cascode over the mirror. The units' cascode gates sit at the tap between the two rsils. Every device of the reference is then saturated; a cascode whose drain is the mirror's gate is not, because the kit's saturation voltage leaves less than one VGS for two devices at ff_hot. The units' cascodes are 54 um at L = 0.25 um, and their switches sit above them.
+5. **Buffer tail.** The tail is twice as wide (180 um in 46 units), for a lower saturation voltage at ff_hot.
 
-The ladder of the present design, from the ladder bench at every corner (`signoff sim`, schematic):
+The ladder on the extracted tia (ladder bench at every corner, signoff sim):
 
-| Node (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IN | 0.614 | 0.628 | 0.596 | 0.620 | 0.567 |
-| OUT | 0.324 | 0.382 | 0.313 | 0.314 | 0.227 |
-| X | 0.739 | 0.865 | 0.733 | 0.697 | 0.542 |
-| Y | 0.563 | 0.613 | 0.559 | 0.542 | 0.486 |
-| XR | 0.739 | 0.865 | 0.733 | 0.697 | 0.541 |
-| M1 drain | 0.293 | 0.276 | 0.303 | 0.236 | 0.308 |
-| M3 drain | 0.295 | 0.249 | 0.293 | 0.261 | 0.332 |
-| buffer tail | 0.261 | 0.312 | 0.245 | 0.257 | 0.182 |
-| VLS | 0.359 | 0.234 | 0.258 | 0.481 | 0.513 |
+| IN (V) | 0.607 | 0.624 | 0.588 | 0.607 | 0.555 |
+| OUT (V) | 0.348 | 0.386 | 0.349 | 0.334 | 0.295 |
+| X (V) | 0.755 | 0.852 | 0.768 | 0.708 | 0.622 |
+| Y (V) | 0.703 | 0.750 | 0.694 | 0.686 | 0.621 |
+| M1 drain (V) | 0.271 | 0.272 | 0.255 | 0.283 | 0.275 |
+| M3 drain (V) | 0.310 | 0.272 | 0.282 | 0.345 | 0.353 |
+| VCN (V) | 0.954 | 0.954 | 0.908 | 0.981 | 0.934 |
+| buffer tail (V) | 0.274 | 0.301 | 0.270 | 0.268 | 0.240 |
+| least margin (mV) | 67.8 | 35.5 | 47.7 | 56.3 | 27.8 |
+| at | M3 | I1 and I2 | M3 | bias reference | M4 |
+| M3 drain - OUT (mV) | -38 | -113 | -67 | 11 | 59 |
+| M3 / M4 | 1.95 | 1.86 | 1.90 | 2.01 | 2.10 |
+| worst bias unit against 50 uA (%) | 0.5 | 2.4 | 1.4 | 0.6 | 2.5 |
 
-OUT sits at 0.227 V at ff_hot, below the plan's floor of VDSAT(M4) + 0.1 V (about 0.25 V there), because the generator still gives a little more current hot than cold. M4 stays saturated with the 37 mV swing of 20 uApp, and the eye at ff_hot is met in the sign-off run. The buffer tail keeps at least 0.18 V.
+The bias block keeps at least 55 mV at every corner, the tia bias lines at least 60 mV. The core does not reach 50 mV at ff_hot (M4 27.8 mV, the tail 31.5 mV, M1 34.7 mV, M3C 39.2 mV) and at ss_cold (I1 and I2 35.5 mV), so the headroom row is missed. Those devices sit at the two ends of X's window, and the window is shared with the bandwidth at ss_hot and the peaking at ff_cold. M1's current at ss_hot falls as X rises, because R carries VDDA - X.
+
+Three recorded attempts, each a search over the core's sizes, the generator and the tail (every step one run of the ladder and ac benches at every corner on the schematic):
+
+| Attempt | Bounds held | Least margin | Cost |
+|---|---|---|---|
+| 1 | bandwidth at least 1.07 GHz at every corner | 42.8 mV (M3 at ss_cold, M3C and the tail at ff_hot) | a bias block with 216 um cascodes and a fold of 25 um at L = 1.7 um, which took 60 ns and 25 ns to settle at wake (settle bench, ss_hot) |
+| 2 | the same, with the fast-waking bias and fold, and peaking at most 1.55 to 1.6 dB | 14 to 26 mV (M4 and the tail at ff_hot) | the FVF and X placed for the peaking |
+| 3 | the same, peaking at most 1.8 dB (the present design) | 27.8 mV (M4 at ff_hot) | peaking 2.23 dB at ff_cold on the extraction |
+
+Seven failures were met on the way:
+
+1. A PMOS source above VCN had 0.10 to 0.12 V at the ss corners, 70 to 130 mV into triode (ladder). The replica's tap needs no source.
+2. With the first split reference the unit cascodes had to be 216 um for their margin at ss_hot. Their channel charge and the coupling of the 60 um switches kicked the cascode line by up to 360 mV at wake, and the lines took 60 ns to settle (a bench of the bias block with its three diode loads). Cascodes of 54 um under the switches settle in 17 to 21 ns.
+3. Diodes of the generator and the fold at under about 1.5 uA/um kept under 50 mV of VGS - VDSAT at ff_hot, so the generator's diodes run at 2.5 uA/um and the fold at 12 um and L = 0.5 um.
+4. A wide fold at L = 1.7 um copied the generator to within 10% over the supply, but its gate line took the level-shift line 15 ns past FC's fall to recover (settle bench, ss_hot), and left 5 mV on GLS.
+5. The level-shift boost units dropped at FC's fall and kicked vls by 80 to 110 mV, which left 3 to 5 mV on GLS through its 18 ns filter. The four units now stay on with EN_A.
+6. PSP returned nan for the noise of two devices at tt, the unit cascodes at L = 0.2 um and the fold's pull-up, and the noise bench stopped on a total that was not finite. The cascodes are at L = 0.25 um and the pull-up is gone (the generator's A node is pulled down in power-down, which turns the fold off).
+7. The GPB short's charge at FC's fall moved GPB by 10 to 14 mV at the ff corners once the cascode branch had left the line, and put 2.2 mV at the output at READY at ff_hot (settle bench). GPB's filter cap is 1.2 pF and the step is under 0.8 mV at every corner.
 
 ## Wake
 
@@ -45,23 +69,26 @@ OUT sits at 0.227 V at ff_hot, below the plan's floor of VDSAT(M4) + 0.1 V (abou
 
 The budget is taken from the settle bench (`make settle`): the front end without the sequencer, no light, the transient starting at the power-down operating point, EN at 2 ns, FC high for the sequencer's shortest 30 ns, and each slow node compared with its value at 300 ns. The earliest READY is 40 ns after EN. The first cut's split at 35 ns after EN, from the architecture, was -270 mV from VLS and the servo, +220 mV from the reference filter, +2.2 mV from the bias lines and +1.7 mV from replica against core at ss_cold.
 
-| Slow node | Capacitance | Charging current during FC | Slew | Time constant during FC, after FC | Step at FC fall, ss_cold / ss_hot (mV) | Error at READY, ss_cold / ss_hot (mV) |
-|---|---|---|---|---|---|---|
-| Bias lines ITIA, IREP, IBUF (local diode nodes) | 0.1 pF | 200 uA | 0.3 ns | 0.05 ns, the same | 0.11 / 0.08 (ITIA), 0.23 / 0.18 (IREP) | 0.02 / 0.02 |
-| GP1 (I1 and I2 of core and replica) | 2.2 pF | 200 uA | 7 ns | 1 ns, 25 ns | 0.34 / 0.28 | 0.24 / 0.23 |
-| GPB (IB, cascode branch, generator) | 0.25 pF | 200 uA | 1 ns | 0.2 ns, 3 ns | 2.6 / 2.5 | 0.23 / 0.39 |
-| VCN (cascode gates) | 0.75 pF | 100 uA | 7 ns | 1 ns, the same | 0.51 / 0.31 | -0.57 / -0.49 |
-| VLS (generator output) | 0.1 pF | 320 uA, 80 uA after | 1 ns | 0.3 ns, 0.5 ns | 43 / 53 | 0.44 / 0.67 |
-| GLS (level-shift gates, shared) | 0.8 pF | 320 uA | 2.5 ns | 1 ns, 25 ns | 0.54 / 0.28 | 1.86 / 2.17 |
-| Buffer tail gate | 0.4 pF | 50 uA | 5 ns | 1 ns, 6 ns | -0.49 / -0.74 | -0.13 / -0.24 |
-| Y and YR (FVF) | 0.07 pF, 0.035 pF | 50 uA, 25 uA | 1 ns | under 0.1 ns | -0.47 / -0.56 | -0.40 / -0.50 |
-| X and XR | 0.2 pF, 0.1 pF | TIA | fast | TIA | -1.03 / -1.13 (X) | 1.09 / 1.36 (X), 1.09 / 1.36 (XR) |
-| Reference | 0.7 pF | XR through 0.5 kOhm | fast | 0.35 ns | -0.03 / 0.18 | 1.10 / 1.36 |
+The table gives revision 3's nodes from the settle bench on the extracted tia (signoff sim at ss_cold and ss_hot). Capacitances and currents are the design values; the steps and errors are the bench's.
 
-Every error at READY is common to X and XR. At the output it leaves 0.012 mV at ss_cold and -0.010 mV at ss_hot, against a 5% band of 0.40 and 0.69 mV at 2 uApp, and the output stays inside 0.36 mV from 33.3 ns (ss_cold) and 34.4 ns (ss_hot) after EN. The share that reaches the output is the difference of core and replica (under 1 uV at X) and the reference's lag on the common drift (about 5 uV at X), times the buffer's gain of about 2.2.
+| Slow node | Capacitance | Charging current during FC | Step at FC fall, ss_cold / ss_hot (mV) | Error at READY, ss_cold / ss_hot (mV) |
+|---|---|---|---|---|
+| Bias lines ITIA, IREP, IBUF (local diode nodes) | 0.2 pF | 200 uA a line, from units that settle in 17 to 21 ns | -0.07 / -0.02 (ITIA), -0.08 / -0.08 (IREP) | 0.01 / 0.00 |
+| GP1 (I1 and I2 of core and replica) | 2.2 pF | 200 uA | 0.30 / 0.29 | 0.18 / 0.06 |
+| GPB (IB, generator) | 1.3 pF | 200 uA | 0.55 / 0.54 | 0.29 / 0.27 |
+| VCN (cascode gates, from the replica's tap) | 0.75 pF | the tap through its FC short | -0.19 / -0.43 | -0.16 / -0.29 |
+| VLS (generator output, four units) | 0.4 pF | 4 I_gen, 250 to 300 uA | -0.60 / -0.60 | 0.13 / 0.14 |
+| GLS (level-shift gates, shared) | 0.8 pF | through its FC short | -0.13 / -0.11 | -0.07 / -0.21 |
+| Buffer tail gate | 0.8 pF | 50 uA | -0.22 / -0.32 | -0.11 / -0.12 |
+| Y and YR (FVF) | 0.05 pF, 0.025 pF | 50 uA, 25 uA | -0.27 / -0.15 (Y) | -0.06 / -0.03 |
+| X and XR | 0.2 pF, 0.1 pF | TIA | -0.13 / -0.26 (X) | -0.23 / -0.29 (X), -0.24 / -0.29 (XR) |
+| Reference | 0.6 pF | XR through its FC short | -0.13 / -0.07 | -0.28 / -0.30 |
+
+Every error at READY is common to X and XR. At the output it leaves -0.090 mV at ss_cold and -0.024 mV at ss_hot, against a 5% band of 0.40 and 0.69 mV at 2 uApp, and the output stays inside 0.36 mV from 32.4 ns (ss_cold) and 33.8 ns (ss_hot) after EN. At tt, ff_cold and ff_hot the output is -0.13, -0.17 and -0.21 mV off at READY (same runs). Revision 2's table gave 0.012 and -0.010 mV: the 50 MHz reference lags the common drift by about 3.5 ns where the 450 MHz one lagged by 0.35 ns.
 
 ### Failures on the way
 
+- **Reference that starts late.** The 50 MHz reference on rsil lags XR by up to 5 ns at ss_hot. It reached FC's fall still 8 mV off and left 3.1 mV at the output at READY (settle bench, ss_hot). It is now shorted to XR during FC, with half-size dummies, like the gate filters.
 - **Level-shift line too slow.** The degenerated diode drives GLS through about 5 kOhm, so 0.8 pF settled with about 4 ns and GLS was still 53 mV off when FC fell at ss_hot (settle bench). While FC is high three more diode units and three more sinks share VLS at the same density, so the line settles four times faster. They drop one gate after the filter short opens, and their kick on VLS (43 to 53 mV, under a nanosecond) reaches GLS through the 30 kOhm filter as about 2 mV.
 - **FC short too weak.** A 2 um NMOS short of GP1 left it 30 mV off at ss_cold when FC fell. The shorts are 16 um of each type with 8 um dummies, driven by a local FC complement sized for them.
 - **Slow FC edge.** In the wake bench the sequencer's FC came from a minimum nor3 into about 0.5 pF of switch gates and fell in 1.2 ns. The boost units and the shorts then opened at different moments, GPB jumped 64 mV and VCN 91 mV, and the output was still 1.8 mV off 5 ns after FC fell (hand run of the receiver at tt). FC and EN_A now leave the sequencer through 8x kit buffers and FC falls in 0.17 ns.
