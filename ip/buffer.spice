@@ -16,7 +16,7 @@ xpoff IBUF EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xpmirror mirror IBUF VDDA VDDA sg13_lv_pmos w=6.6u l=0.2u ng=2
 xpmswitch diode enb mirror VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 * one unit of the tail, 50 uA, on a footer like each of the tail's units
-xndiode diode diode foot_diode VSS sg13_lv_nmos w=8.157u l=0.5u ng=2
+xndiode diode diode foot_diode VSS sg13_lv_nmos w=8u l=0.5u ng=2
 xnfoot foot_diode EN_A VSS VSS sg13_lv_nmos w=5.2u l=0.13u ng=2
 
 * tail gate filter
@@ -35,9 +35,10 @@ xfctpd tail_gate FC tail_gate VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 xtailoff tail_gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tail
-* 23 units, about 1.1 mA, at least 0.15 V across it at ss_cold with X at 0.70 V
-xtail tail tail_gate foot VSS sg13_lv_nmos w=187.6u l=0.5u ng=46
-* Footer of 23 units like the diode's. Off with the tail in power-down, it stacks
+* 23 times the diode, about 1 mA, in 46 fingers of 4 um: at half the density of the
+* first cut its VDSAT is 0.2 V at ff_hot, where X is lowest
+xtail tail tail_gate foot VSS sg13_lv_nmos w=184u l=0.5u ng=46
+* Footer of 46 fingers like the diode's two. Off with the tail in power-down, it stacks
 * against the tail's leakage, about 2 uA alone at ff_hot.
 xfoot foot EN_A VSS VSS sg13_lv_nmos w=119.6u l=0.13u ng=46
 

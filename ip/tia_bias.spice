@@ -54,31 +54,35 @@ xdcnn VCN fcb VCN VSS sg13_lv_nmos w=4u l=0.13u
 xdcnp VCN FC VCN VDDA sg13_lv_pmos w=4u l=0.13u
 
 * level-shift generator
-* Node A sits one VGS of M1 above ground, and a long follower at low density puts
-* VGS(M1) - VGS(follower) across an rsil. The two temperature slopes nearly cancel,
-* so the current tracks RF and the threshold spread with no loop to settle at wake.
-* 25 uA at M1's density
+* Node A sits two low-density VGS above ground, and a long follower puts VGS(A) -
+* VGS(follower) across an rsil. The two diodes' VGS falls with temperature twice as
+* fast as the follower's, so the current falls by about a third from 0 C to 100 C,
+* and with the rsil in the core's RF the level shift follows a VGS, which holds OUT
+* near 0.3 V at every corner. No loop settles at wake.
+* 25 uA
 xga A GPB VDDA VDDA sg13_lv_pmos w=3.3u l=0.2u
-xma A A A1 VSS sg13_lv_nmos w=20.7u l=0.401u ng=5
-xma2 A1 A1 VSS VSS sg13_lv_nmos w=20.7u l=0.401u ng=5
+* 1.2 uA/um, the least density whose VGS - VDSAT keeps 50 mV at ff_hot
+xma A A A1 VSS sg13_lv_nmos w=20.8u l=0.4u ng=5
+xma2 A1 A1 VSS VSS sg13_lv_nmos w=20.8u l=0.4u ng=5
 xoa A enb VSS VSS sg13_lv_nmos w=1u l=0.13u
-* L = 1 um at 2 uA/um, whose VGS falls with temperature as fast as M1's. 80 uA,
-* so that the level-shift gate line slews and settles within FC with no boost.
-xmgf df A sg VSS sg13_lv_nmos w=41.1u l=0.909u ng=10
+* 74 uA at tt
+xmgf df A sg VSS sg13_lv_nmos w=41u l=0.9u ng=10
 xrg sg VSS VSS rsil w=2u l=1137u
 
 * fold
 * The follower's current is folded once, so its drain keeps its headroom while
-* the level-shift diode below it sits near 0.2 V at ss_cold. L = 1 um keeps the
-* copy within about 10% over the supply range.
-xpf df df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
-xpm nf df VDDA VDDA sg13_lv_pmos w=52.1u l=0.5u ng=9
+* the level-shift diode below it sits near 0.2 V at ss_cold. The pmos half is wide
+* for a low VSG, which gives the follower its drain headroom at ss_cold; the nmos
+* half at 6 uA/um keeps its margin at ff_hot, where a wide fold copied within 10%
+* but slowed the level-shift line's recovery after FC (design notes, DC window).
+xpf df df VDDA VDDA sg13_lv_pmos w=52.2u l=0.5u ng=9
+xpm nf df VDDA VDDA sg13_lv_pmos w=52.2u l=0.5u ng=9
 xnf nf nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xnm vm0 nf VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3
 xonf nf enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * level-shift diode
-* half the core's source with twice its degeneration
+* half the core's source with twice its degeneration, L = 0.13 um like it
 xpls vp0 vls sls VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 xrls VDDA sls VSS rsil w=0.5u l=216.1u
 xols vls EN_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u

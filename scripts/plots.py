@@ -24,6 +24,13 @@ SIZE = (6, 3.5)
 DPI = 100
 
 
+def save(figure, output, dpi):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.99, 0.01, "scripts/plots.py (make docs), from a sign-off run", ha="right", va="bottom",
+                fontsize=6, color="gray")
+    figure.savefig(output, dpi=dpi)
+
+
 def netlist(folder):
     """Which netlist a run folder simulated, from the cells that signoff gave it."""
     path = folder / "cells.spice"
@@ -53,8 +60,7 @@ def transimpedance(runs, output):
     axes.set_title(f"v(X) over photocurrent, 300 fF photodiode, {one_netlist(folders)}")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output, 90)
 
 
 def eye_diagram(runs, output, corner="tt"):
@@ -72,8 +78,7 @@ def eye_diagram(runs, output, corner="tt"):
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("OUTP - OUTN (mV)")
     axes.set_title(f"PRBS7, 1.5 Gb/s, 20 uApp, from READY, {corner}, {netlist(folder)}")
-    figure.tight_layout()
-    figure.savefig(output, dpi=70)
+    save(figure, output, 70)
 
 
 def noise(runs, output):
@@ -89,8 +94,7 @@ def noise(runs, output):
     axes.set_title(f"Input-referred noise, 300 fF photodiode, every corner, {one_netlist(folders)}", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, ncol=2)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    save(figure, output, DPI)
 
 
 def latest_wake(runs, light="20u"):
@@ -127,8 +131,7 @@ def wake(runs, output):
     light, phase = path.stem.split("_")[1:]
     upper.set_title(f"Wake-up, 1010 at {light[:-1]} uApp, {phase} enable, {corner}, {netlist(path.parent)}",
                     fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    save(figure, output, DPI)
 
 
 def open_loop_gain(compare, output, corner="tt"):
@@ -147,8 +150,7 @@ def open_loop_gain(compare, output, corner="tt"):
     axes.set_title(f"Open-loop gain, RF open at IN, {corner}, {netlist(folder)}", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    save(figure, output, DPI)
 
 
 def main():

@@ -13,6 +13,12 @@ The present tia follows one rule: every slow node that moves X moves XR the same
 - The reference follows XR through a low-pass near 50 MHz (section Reference path of revision 3 below), shorted during FC.
 - VLS comes from an open-loop generator (next section), so no loop has to settle at wake.
 
+### Revision 3
+
+The replica's noise reached the output through the 450 MHz low-pass, and the receiver's noise at OUTP - OUTN was 7.6 pA/rtHz at tt and 8.3 at ff_hot, 1.37 times the core's. The reference now follows XR through about 4.3 kOhm and 0.9 pF, a corner near 45 MHz, and the replica's share of the output noise power is 5 to 11% (noise bench on the extracted tia). A plain low-pass to VSS let the supply ripple through, because at 100 MHz X follows VDDA by 0.16 to 0.3 V/V with a large quadrature part that XR's filtered copy no longer cancels. Part of the filter's cap (0.25 pF) therefore returns to a ripple node, 1.5 pF to VDDA and 0.6 kOhm to VSS, which leads VDDA, so that the reference keeps the ripple that it no longer takes from XR. XR carries no cap of its own, because the filter loads it, and a 0.5 kOhm and 0.2 pF damper on XR gives the replica's FVF loop the damping that the core's X takes from the pair; without it that loop had 44.5 degrees at ff_cold. The filter is shorted during FC (section Wake).
+
+Five candidates were measured with the noise and psrr benches at ss_cold and ff_hot on the schematic of the landed core before the choice: a 50 MHz low-pass to VSS (71 to 127 uA/V at 100 MHz), the same with its cap split between VDDA and VSS (75 to 95 uA/V, because a real ratio cancels only the in-phase part), an RC on the replica's level-shift drain (7.75 pA/rtHz at ff_hot, and the replica's TIA loop crossing at 0.076 GHz), a 16 ns filter shorted during FC (-1.6 to -1.9 mV at the output at READY), and the ripple path, kept. The split of the caps was then fitted twice by a search over their values, first on the schematic of the new core and then on the extracted tia, whose wiring moved X's response to the supply enough to take the schematic's fit from 17 to 95 uA/V.
+
 ## DC window
 
 The ladder bench (benches/ladder.py, a command bench) reads VDS, VDSAT and the drain current of every MOS device of the front end from an operating point, and reports VDS - VDSAT by role. On the extraction the tia's devices are renumbered fingers, so each is given the role of the schematic device with the same kind, gate and pair of diffusion nets (devices on the same nets, such as I1 and I2, share a role). Switches, enable devices and dummies are left out, and so are devices that carry under 0.1 uA, which are named in the bench's output. The figure margin_min_mv is the least margin over the rest, and margins.txt in the run folder lists every role.
@@ -104,13 +110,14 @@ The psrr bench puts 1 V of ac on VDDA through its feed and refers the ripple at 
 
 1. With the narrow-band servo and the 30 ns reference gone, the first cut of the new path still gave 206 to 223 uA/V at 100 MHz, and XR carried 2.4 times the ripple of X. Each level-shift source had its degeneration rsil drawn wide and doubled in the replica, so the replica's source node carried four times the core's share of capacitance to VSS and its current did not follow VDDA. Narrow rsils scaled like every other element (1 um in the core, 0.5 um in the replica) brought X and XR to within 2% and 2 degrees at 100 MHz.
 2. The level-shift gate follows VDDA only as far as its filter cap to VDDA outweighs the filter rsil's capacitance to VSS. At 0.3 pF GLS followed only 66% of the ripple at 100 MHz, and 0.6 pF is used.
-3. The replica cancels the ripple that core and replica share (about 80 to 150 uA/V at X alone) only as far as the reference follows XR at 100 MHz. A 1 kOhm reference filter (230 MHz) left 55 uA/V at ss_cold, 0.75 kOhm left 50 uA/V. With 0.5 kOhm (450 MHz) the figure is 19 to 36 uA/V at 100 MHz.
+3. The replica cancels the ripple that core and replica share (about 80 to 150 uA/V at X alone) only as far as the reference follows XR at 100 MHz. A 1 kOhm reference filter (230 MHz) left 55 uA/V at ss_cold, 0.75 kOhm left 50 uA/V. With 0.5 kOhm (450 MHz) the figure was 19 to 36 uA/V at 100 MHz.
+4. Revision 3's 45 MHz reference needs the ripple path (section Reference path). On the extracted tia the psrr bench gives 13.2 (tt), 28.9 (ss_cold), 20.9 (ss_hot), 17.9 (ff_cold) and 24.3 uA/V (ff_hot) at 100 MHz, and 470 to 740 uA/V at 1 GHz, where neither path follows X (signoff sim of psrr at every corner). The cascode gate now carries 0.45 of VDDA's ripple below 25 MHz, but it drives core and replica alike.
 
 ## Noise
 
-The core's input noise, from the noise bench at X, is 5.4 to 6.1 pA/rtHz over the corners (hand runs of the noise deck), within the 6.3 pA/rtHz that the drawn core needs. The largest shares at ff_cold, where RF is lowest, are RF 3.0, the level-shift degeneration 2.7, MF 2.0, IB 2.0 and the level-shift PMOS 1.8 pA/rtHz. The degenerated source drops at least 0.25 V across its rsil, which sets its noise.
+The core's input noise at X is 5.53 to 6.17 pA/rtHz over the corners on the extracted tia (noise bench, every corner), within the 6.3 pA/rtHz budget. The largest shares are IB, MF, the level-shift PMOS and M1, each 1.1 to 2.4 pA/rtHz; narrowing M4 and MF for the DC window raised the core's noise by about 0.15 pA/rtHz. The level-shift source drops at least 0.2 V across its degeneration, which sets its noise, and the degeneration cannot grow because the source has only 0.19 to 0.23 V of VDS at ss_cold.
 
-The whole front end's noise (OUTP - OUTN referred to the input, the replica counted) is 1.24 to 1.46 times the core's (same runs), against a budget of 1.15. The reference filter's corner is set by supply rejection (previous section), and a lower corner that would meet the noise budget leaves over 50 uA/V of ripple at ss_cold. Because the gate lines are shared, their noise is common to X and XR and does not add. The budget is not met and is recorded here, where the psrr row holds.
+The receiver's noise at OUTP - OUTN, referred to the input with the replica and the buffer counted, is 6.14 (tt), 5.96 (ss_cold), 6.15 (ss_hot), 6.59 (ff_cold) and 6.61 pA/rtHz (ff_hot), 1.06 to 1.10 times the core's, with the replica 5 to 11% of the output noise power (same runs). Before the reference path of revision 3 it was 1.37 times the core's. ngspice's sum of each device's noise over a lin sweep came out nan for one device's correlated gate noise at ss_hot, so both per-device runs use a dec sweep, which agrees with the lin sweep to 1e-5 where both are finite.
 
 ## Drawn tia
 
@@ -132,25 +139,33 @@ The rows on both netlists, from `signoff sim` of ac, noise and stab at every cor
 
 | Corner | Transimpedance (dBOhm) | Bandwidth (GHz) | Peaking (dB) | Noise (pA/rtHz) | Least phase margin (deg) |
 |---|---|---|---|---|---|
-| tt | 65.02 / 65.03 | 1.538 / 1.477 | 1.70 / 1.98 | 5.52 / 5.55 | 60.6 / 59.4 |
-| ss_cold | 64.49 / 64.50 | 1.178 / 1.143 | 0.24 / 0.37 | 5.37 / 5.42 | 68.6 / 67.9 |
-| ss_hot | 67.87 / 67.88 | 1.084 / 1.036 | 0.94 / 1.14 | 5.60 / 5.67 | 67.8 / 66.5 |
-| ff_cold | 63.00 / 63.01 | 1.863 / 1.807 | 1.87 / 2.19 | 5.88 / 5.89 | 57.0 / 56.0 |
-| ff_hot | 65.92 / 65.93 | 1.409 / 1.350 | 1.76 / 1.98 | 5.97 / 6.00 | 58.6 / 57.8 |
+| tt | 64.82 / 64.83 | 1.610 / 1.548 | 1.05 / 1.33 | 5.66 / 5.70 | 65.7 / 62.9 |
+| ss_cold | 64.45 / 64.46 | 1.249 / 1.216 | 0.08 / 0.14 | 5.48 / 5.53 | 67.8 / 71.0 |
+| ss_hot | 67.54 / 67.55 | 1.065 / 1.027 | 0.24 / 0.39 | 5.77 / 5.85 | 68.6 / 71.8 |
+| ff_cold | 62.98 / 62.99 | 2.074 / 1.993 | 1.85 / 2.23 | 5.98 / 6.00 | 58.4 / 54.5 |
+| ff_hot | 65.77 / 65.78 | 1.556 / 1.489 | 1.54 / 1.87 | 6.14 / 6.17 | 59.1 / 55.5 |
 
-Each cell gives the schematic first and the extraction second. Extraction costs 3 to 4% of bandwidth and 1 to 2 degrees of margin, and leaves transimpedance and noise within 1%. Bandwidth at ss_hot keeps 3.6% over the row. Peaking at ff_cold rises to 2.19 dB, over the plan's budget of 2 dB, while the least phase margin stays at 56 degrees. The budget is not a row, so it is recorded here.
-
-The ladder on the extraction (ladder bench at every corner) is within 1 mV of the schematic's table above at every node, for example OUT 0.225 V and X 0.539 V at ff_hot, and X 0.866 V at ss_cold.
+Each cell gives the schematic first and the extraction second, from signoff sim of ac, noise and stab at every corner on the redrawn tia. Extraction costs 3.5 to 4% of bandwidth and up to 4 degrees of margin, and leaves transimpedance and noise within 1.5%. Bandwidth at ss_hot keeps 2.7% over the row. Peaking rises by 0.3 to 0.4 dB and reaches 2.23 dB at ff_cold, over the peaking row (section Peaking). The replica's loops cross at 0.68 to 0.75 times the core's on the extraction (0.71 to 0.81 on the schematic), against the 10% that the plan budgets, because its feedback resistor, two of the core's in series, carries four times the core's share of capacitance and its load is the damper. The FVF loop crosses 1.76 to 3.2 times above the TIA loop, under the budget of three at tt and the ff corners.
 
 ## Bandwidth at ss_hot
 
-The plan asked for 1.10 GHz at ss_hot on the schematic with estimated wire loads, so that the drawn core keeps 1.0 GHz. The schematic reached 1.05 GHz (hand run of the ac deck), 4.5% short, and the extraction gives 1.036 GHz (previous section). Three things moved the schematic's figure, each in hand runs of the ac deck at ss_hot and ff_cold:
+The plan asked for 1.10 GHz at ss_hot on the extraction where the other rows allow, because a real photodiode's series resistance and pad cost about 8%. Revision 3 gives 1.065 GHz on the schematic and 1.027 GHz on the extraction (section Drawn tia), 6.6% short of 1.10 GHz and 2.7% over the row. What holds it is M1's current at ss_hot: R carries VDDA - X, so every millivolt that X rises at 1.08 V for the DC window takes current from M1, and the searches of the DC window held the schematic's bandwidth at 1.07 GHz as a bound. Earlier levers, each from hand runs of the ac deck:
 
 - GP1 first had 0.3 pF. X couples into it through the drains of I1 and I2, and the negative feedback that this gives cut the bandwidth to 0.97 GHz. 1.8 pF restores it.
-- With that damping gone the peaking at ff_cold rose to 3 dB. IB at 50 uA instead of 25 uA makes the FVF faster and brings the peaking back to 1.6 dB at most.
 - RF was shortened from 134 um to 128 um, which gives 62.9 dBOhm at ff_cold against the 62.5 that the drawn core needs.
 
-OUT is near the plan's floor at ff_hot, so a lower output target, which would raise the bandwidth at ss_hot, is not taken. On that schematic the peaking was at most 1.63 dB (ff_cold) and every loop kept at least 57 degrees (stab, hand runs at every corner).
+## Peaking
+
+The project's peaking row asks for at most 2 dB at every corner. The extracted tia peaks by 2.23 dB at ff_cold and 1.87 dB at ff_hot (ac bench), so the row is missed at ff_cold. Y's wiring carries most of the rise from the schematic's 1.85 dB (section Drawn tia, failure 7). Three recorded attempts, each a copy of the schematic with signoff sim of ac and ladder at every corner:
+
+| Attempt | Peaking at ff_cold, schematic | Bandwidth at ss_hot, schematic | Least margin |
+|---|---|---|---|
+| IB 9.6 um instead of 7.2 um, a faster FVF | 1.44 dB | 1.020 GHz | 14.7 mV (ff_hot) |
+| MF at L = 0.3 um (8.6 um) | 1.34 dB | 0.975 GHz | 2.9 mV (ss_cold) |
+| 4 fF across RF in the core, 2 fF in the replica | 1.49 dB | 1.046 GHz | unchanged |
+| 8 fF across RF | 1.15 dB | 1.020 GHz | unchanged |
+
+Each lowers the peaking on the extraction under 2 dB only by taking the bandwidth at ss_hot to within about 1% of the 1.0 GHz row or under it, since the extraction costs 3.5% there, and the first two also cost the DC window. The row stays missed with 2.23 dB, and the bandwidth keeps its margin.
 
 ## Offset
 
@@ -216,7 +231,7 @@ The first sign-off command for the logic exited non-zero whenever the testbench 
 
 ## Comparison without the mirror
 
-The compare bench removes M3, M3C and I2 from the extracted tia by connectivity. I1 and I2 share every net, so I2's fingers are taken by width (59.4 um of the 151.8 um on X, GP1 and VDDA). D3 is left with about 10 fF of wiring and no DC path, so it gets 1e15 Ohm to VSS. The mirror raises the open-loop gain by 1.1 to 2.4 dB against the 2.7 dB that the letter's Eq. 4 gives for N R/RF = 0.27, and cuts the open-loop bandwidth to 0.39 to 0.49 of the plain core's, more than Eq. 5 gives, because M3C and I2 load X with their drains (runs/compare.md).
+The compare bench removes M3, M3C and I2 from the extracted tia by connectivity. I1 and I2 share every net, so I2's fingers are taken by width (39.6 um of the 132 um on X, GP1 and VDDA). D3 is left with about 10 fF of wiring and no DC path, so it gets 1e15 Ohm to VSS. The mirror raises the open-loop gain by 1.1 to 2.4 dB against the 2.7 dB that the letter's Eq. 4 gives for N R/RF = 0.27, and cuts the open-loop bandwidth to 0.39 to 0.49 of the plain core's, more than Eq. 5 gives, because M3C and I2 load X with their drains (runs/compare.md).
 
 ## Sequencer power-down current
 
