@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round. Figures are from the schematic, except where a row names the extracted tia. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round; cases 31 to 45 from the third round, a reading of the built design. Figures are from the schematic, except where a row names the extracted tia. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - Pending reasons and datasheet claims restated from the runs that made them.
      - reading the pending list at each review
-     - Restated in this issue's records.
+     - Restated in the README, the datasheet and the design notes; to be read again at the next review.
    * - 26
      - A reference filter opened at READY breaks ready_safe.
      - serious
@@ -193,3 +193,93 @@ The plan was reviewed before design work by readers who had only the specificati
      - GLS filtered at about 7 MHz on both sides at once, shorted by FC.
      - noise, every corner; settle
      - Noise met (see 9); GLS 1.9 to 2.2 mV off at READY, common to X and XR.
+   * - 31
+     - The DC window closes at ff_hot: MC, M3C and the buffer's tail in triode, I1 and I2 with 21 mV at ss_cold.
+     - serious
+     - OUT held near 0.3 V by a level-shift current that falls with temperature; VCN from a tap on the replica's load so that M1's and M3's drains follow X; a narrower M4; a wider tail; project row headroom (at least 50 mV).
+     - ladder (margin_min_mv), every corner
+     - Least margin 27.8 mV (M4, ff_hot) and 35.5 mV (I1 and I2, ss_cold) on the extracted tia, 47.7 to 67.8 mV elsewhere; the headroom row is missed and pending with three recorded attempts (design notes, DC window). The crossing ff_hot_low gives 5.4 mV (runs/crossings.md).
+   * - 32
+     - The mirror ratio moves from 1.77 to 2.24 with the corner.
+     - serious
+     - VCN from the replica's tap, so M3's drain follows X; the spread budgeted.
+     - ladder (d3_out_mv, mirror_ratio), every corner
+     - M3's drain -113 to +59 mV from OUT; M3/M4 1.86 to 2.10 (extracted tia). The comment on M3C is restated.
+   * - 33
+     - The bias block's reference and sink units run in triode; the unit cascode has 2 mV at ss_hot.
+     - serious
+     - A reference that splits IREF into a gate diode through two rsils and a cascoded mirror whose cascode drain is the IREF pin; units with 54 um cascodes under their switches.
+     - ladder (bias margins, unit_error_pct), every corner; a bench of the bias block's wake
+     - Every bias device at least 55 mV from triode; units within 2.5% of 50 uA; the lines settle in 17 to 21 ns from EN.
+   * - 34
+     - Marginal devices in the tia bias: the VCN source in triode at the ss corners, the fold's copy -15% to +3.6%.
+     - serious
+     - No source above VCN (the replica's tap); a fold at 6 uA/um with a wide PMOS half; the generator retuned for the copy's error.
+     - ladder, every corner
+     - Every tia-bias device at least 60 mV from triode.
+   * - 35
+     - Peaking is bounded by nothing; 2.19 dB at ff_cold with the FVF crossing only 1.6 times above the TIA loop.
+     - serious
+     - Project row peaking (at most 2 dB); stab prints the FVF to TIA crossover.
+     - ac (peaking_db) and stab (fvf_to_tia_crossover), every corner
+     - 2.23 dB at ff_cold on the extraction, missed and pending with three recorded attempts (design notes, Peaking); crossover 1.76 to 3.2.
+   * - 36
+     - The receiver's noise at its outputs is 7.6 to 8.3 pA/rtHz, 1.37 times the core's.
+     - serious
+     - Reference low-pass near 45 MHz with a ripple path that leads VDDA; project row noise_out (at most 7 pA/rtHz); noise prints the replica's share.
+     - noise (out_avg_pa, out_replica_share) and psrr, every corner
+     - 5.96 to 6.61 pA/rtHz at the outputs, the replica 5 to 11% of the power, psrr 13 to 29 uA/V at 100 MHz (extracted tia). 7.01 pA/rtHz at the crossing ss_bcs_hot (runs/crossings.md).
+   * - 37
+     - The replica is not a dynamic copy: its loops cross at 0.58 of the core's.
+     - serious
+     - XR carries the filter and a damper in place of a cap; stab prints both loops' crossings and their ratio.
+     - stab (replica_tia_crossing_ratio, replica_fvf_crossing_ratio), every corner
+     - 0.68 to 0.75 on the extraction, short of the 10% budget, because the replica's RF is two of the core's in series (design notes, Drawn tia); its loops keep at least 54.5 degrees.
+   * - 38
+     - Bandwidth margin with a real photodiode: 0.95 GHz at ss_hot with 330 fF, 30 Ohm and a 20 fF pad.
+     - serious
+     - 1.10 GHz at ss_hot on the extraction where the other rows allow.
+     - ac at ss_hot
+     - 1.027 GHz on the extraction, 6.6% short of 1.10 GHz; held by M1's current at 1.08 V (design notes, Bandwidth at ss_hot).
+   * - 39
+     - A limiter would saturate on the offset.
+     - serious
+     - Trim DAC and threshold of the limiting post-amplifier.
+     - trim and limiter benches
+     - Not built: later work.
+   * - 40
+     - Steady light halves the buffer's margin.
+     - minor
+     - Stated in the datasheet with the limiter.
+     - limiter bench with steady light
+     - Not built: later work.
+   * - 41
+     - Overload at 200 uApp.
+     - minor
+     - The overload level stated in the datasheet.
+     - hand run
+     - Not rerun for revision 3.
+   * - 42
+     - One lane's events in its neighbours.
+     - serious
+     - Per-lane bias units behind the shared reference.
+     - lanes bench
+     - Not built: later work.
+   * - 43
+     - The ready_early slip stops synthesis, so the logic bench gives no figure.
+     - serious
+     - The RTL testbench runs without the synthesised netlist, and a stopped synthesis counts as one failure.
+     - faults group (ready_early)
+     - make logic-figures on a patched copy prints failures = 336 (335 from the RTL testbench and one for synthesis); fc_not_cleared 226.
+   * - 44
+     - Six slips in the post scripts pass the tests.
+     - serious
+     - Tests run each post script's main on small synthetic waveforms of known answer, with relative tolerances.
+     - pytest
+     - Each of the six slips fails at least one test (window edge, the band's width and its lower edge in post_noise, the sign of OUTP - OUTN in post_wake, READY's time base in post_settle, the margin's sign in the model bench). Of 22 further slips 17 fail; the five that pass are edges (> for >=) that change no figure on realistic data. Eight slips in the ladder's measure each fail a test.
+   * - 45
+     - Records that disagree with runs.
+     - minor
+     - READY 40 to 46.5 ns; the README says why signoff sim reads 'met on the schematic'; the wake bench prints t_ready_ns and ready_margin_ns first; make stops on an unknown CORNER; runs/crossings.md and the plots name their generator; the bias block's FC port removed.
+     - reading at the next review
+     - Restated in the README, the datasheet and the design notes; to be read again at the next review.
