@@ -283,3 +283,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - READY 40 to 46.5 ns; the README says why signoff sim reads 'met on the schematic'; the wake bench prints t_ready_ns and ready_margin_ns first; make stops on an unknown CORNER; runs/crossings.md and the plots name their generator; the bias block's FC port removed.
      - reading at the next review
      - Restated in the README, the datasheet and the design notes; to be read again at the next review.
+   * - 46
+     - The rsil segments' currents are not compared with the kit's rating.
+     - minor
+     - Every segment's current and density at ff_cold against the Imax of the kit's device library, 2 mA per um of width (design notes, Resistor currents).
+     - hand run of the ladder deck at ff_cold, every node printed
+     - 0.94 mA/um at most (R and the replica's load), 47% of the kit's Imax. The contact limit that the kit computes and leaves out of its Imax (0.11 mA a contact) is not judged; the heads' contacts were not counted.

@@ -182,6 +182,19 @@ def main():
         "psrr": lambda: by_corner(spec, "psrr", corner_names, [
             ("10 MHz (uA/V)", "psrr_10m_uav"), ("100 MHz (uA/V)", "psrr_100m_uav"), ("1 GHz (uA/V)", "psrr_1g_uav")]),
         "wake": lambda: wake(spec, corner_names),
+        "margins": lambda: by_corner(spec, "ladder", corner_names, [
+            ("least margin (mV)", "margin_min_mv"), ("X (V)", "x_v"), ("OUT (V)", "out_v"), ("VCN (V)", "vcn_v"),
+            ("M3's drain less OUT (mV)", "d3_out_mv"), ("M3 over M4", "mirror_ratio"),
+            ("worst bias unit error (%)", "unit_error_pct")]),
+        "outnoise": lambda: by_corner(spec, "noise", corner_names, [
+            ("at X, input-referred (pA/rtHz)", "in_avg_pa"), ("at OUTP - OUTN, input-referred (pA/rtHz)",
+                                                              "out_avg_pa"),
+            ("outputs over X", "out_to_core"), ("replica's share of the output noise power", "out_replica_share")]),
+        "loops": lambda: by_corner(spec, "stab", corner_names, [
+            ("least phase margin (deg)", "pm_min_deg"), ("TIA loop crossing (GHz)", "core_tia_crossing_ghz"),
+            ("FVF loop crossing (GHz)", "core_fvf_crossing_ghz"), ("FVF over TIA crossing", "fvf_to_tia_crossover"),
+            ("replica over core, TIA loop", "replica_tia_crossing_ratio"),
+            ("replica over core, FVF loop", "replica_fvf_crossing_ratio"), ("mirror loop peak", "mirror_loop_gain")]),
         "model": lambda: figures_by_corner(spec, "model", corner_names, MODEL_PARAMETERS),
         "fit": lambda: figures_by_corner(spec, "model", corner_names, MODEL_AGREEMENT),
         "compare": lambda: compare_table(ROOT / "runs/compare.md"),

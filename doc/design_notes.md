@@ -167,6 +167,23 @@ The project's peaking row asks for at most 2 dB at every corner. The extracted t
 
 Each lowers the peaking on the extraction under 2 dB only by taking the bandwidth at ss_hot to within about 1% of the 1.0 GHz row or under it, since the extraction costs 3.5% there, and the first two also cost the DC window. The row stays missed with 2.23 dB, and the bandwidth keeps its margin.
 
+## Resistor currents
+
+The architecture asks that rsil segments stay within the kit's current rating where the kit documents one. The kit's text files and model cards carry none. Its KLayout device library computes the Imax that it shows for an rsil as the width times rsil_ipspec, 2e3 A/m, that is 2 mA per um of width (CbResCurrent in the kit's pycell utilities and rsil_ipspec in its technology file). The same function also computes a contact limit of 0.11 mA a contact (rsilG2_ikspec) and does not return it.
+
+An operating point of the whole receiver at ff_cold, the corner of the largest currents (1.32 V, 0 C, best-case rsil), with every node printed (a hand run of the ladder bench's deck, extracted tia), gives each segment's current from the voltage across it and its drawn squares at 6.02 Ohm/sq:
+
+| Segment | Width | Current | Density | Share of the kit's Imax |
+|---|---|---|---|---|
+| R of the core (five in series) | 3 um | 2.82 mA | 0.94 mA/um | 47% |
+| replica's load (five in series) | 1.5 um | 1.41 mA | 0.94 mA/um | 47% |
+| buffer loads | 1 um | 0.52 mA | 0.52 mA/um | 26% |
+| RF, core and replica | 0.5 um | 0.19 and 0.10 mA | 0.39 mA/um at most | 19% |
+| level-shift degeneration | 0.5 um | 90 uA each | 0.18 mA/um | 9% |
+| every filter and reference rsil | 0.5 to 2 um | under 7 uA | under 0.02 mA/um | under 1% |
+
+Every segment is within the kit's Imax. Not judged here: the contact limit, which the kit computes and leaves out of its Imax. At 0.11 mA a contact, R's 2.82 mA would need 26 contacts at each end, and the contacts that Magic's generator draws in the heads were not counted.
+
 ## Offset
 
 Thirty mismatch samples at tt (hand runs of the operating point with the kit's mismatch models, every other device's mismatch switched off by mm_ok = 0) give these shares of the output sigma:
