@@ -288,4 +288,4 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - Every segment's current and density at ff_cold against the Imax of the kit's device library, 2 mA per um of width (design notes, Resistor currents).
      - hand run of the ladder deck at ff_cold, every node printed
-     - 0.94 mA/um at most (R and the replica's load), 47% of the kit's Imax. The contact limit that the kit computes and leaves out of its Imax (0.11 mA a contact) is not judged; the heads' contacts were not counted.
+     - 0.94 mA/um at most (R and the replica's load), 47% of the kit's Imax. The contact limit that the kit computes and leaves out of its Imax (0.11 mA a contact) is exceeded 3.2 times in R's and the replica load's heads and 1.8 times in RF's (contacts counted in the GDS); open, on the pending list.

@@ -182,7 +182,7 @@ An operating point of the whole receiver at ff_cold, the corner of the largest c
 | level-shift degeneration | 0.5 um | 90 uA each | 0.18 mA/um | 9% |
 | every filter and reference rsil | 0.5 to 2 um | under 7 uA | under 0.02 mA/um | under 1% |
 
-Every segment is within the kit's Imax. Not judged here: the contact limit, which the kit computes and leaves out of its Imax. At 0.11 mA a contact, R's 2.82 mA would need 26 contacts at each end, and the contacts that Magic's generator draws in the heads were not counted.
+Every segment is within the kit's Imax. The contact limit, which the kit computes and leaves out of its Imax, is not met in the drawn tia. Counted in build/layout/tia.gds (contacts within 1.5 um of each end of every RES marker, with the kit's KLayout module), each head holds one row of contacts across its width: 8 at 3 um, 4 at 1.5 um and 1 at 0.5 um. At 0.11 mA a contact that is 0.88 mA for R's heads against 2.82 mA, 0.44 mA for the replica's load against 1.41 mA, and 0.11 mA for RF's against 0.19 mA; the level-shift degeneration (90 uA on one contact) is within it. Whether the process holds a head to that figure is not in the kit's text files, and its process specification could not be read on this machine. Heads with more rows of contacts, or R split into parallel strips, are left to the layout of every block; the item is on the pending list.
 
 ## Offset
 
