@@ -198,7 +198,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - OUT held near 0.3 V by a level-shift current that falls with temperature; VCN from a tap on the replica's load so that M1's and M3's drains follow X; a narrower M4; a wider tail; project row headroom (at least 50 mV).
      - ladder (margin_min_mv), every corner
-     - Least margin 27.8 mV (M4, ff_hot) and 35.5 mV (I1 and I2, ss_cold) on the extracted tia, 47.7 to 67.8 mV elsewhere; the headroom row is missed and pending with three recorded attempts (design notes, DC window). The crossing ff_hot_low gives 5.4 mV (runs/crossings.md).
+     - Least margin 28.1 mV (M4, ff_hot), 35.3 mV (I1 and I2, ss_cold) and 47.9 mV (ss_hot) on the extracted tia in the sign-off run of the last CI run, 56.3 and 68.0 mV at ff_cold and tt; the headroom row is missed and pending with three recorded attempts (design notes, DC window). The crossing ff_hot_low gives 5.4 mV (runs/crossings.md).
    * - 32
      - The mirror ratio moves from 1.77 to 2.24 with the corner.
      - serious
@@ -289,3 +289,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - Every segment's current and density at ff_cold against the Imax of the kit's device library, 2 mA per um of width (design notes, Resistor currents).
      - hand run of the ladder deck at ff_cold, every node printed
      - 0.94 mA/um at most (R and the replica's load), 47% of the kit's Imax. The contact limit that the kit computes and leaves out of its Imax (0.11 mA a contact) is exceeded 3.2 times in R's and the replica load's heads and 1.8 times in RF's (contacts counted in the GDS); open, on the pending list.
+   * - 47
+     - Power-down current at ff_hot has 6% margin.
+     - minor
+     - None yet; the fold's PMOS gate held at VDDA in power-down would save about 0.9 uA (design notes, Power-down current at ff_hot).
+     - wake (i_pd_ua), ff_hot
+     - 4.7 uA against 5 uA in the sign-off run of the last CI run; 4.16 uA of it from the analog blocks (hand run of the ladder deck with EN_A low).

@@ -121,7 +121,7 @@ The receiver's noise at OUTP - OUTN, referred to the input with the replica and 
 
 ## Drawn tia
 
-The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators. NMOS devices stand in one row above the ground rail and PMOS devices in one n-well below the supply rail, with a routing channel between them. Each device's source and drain strips are joined by metal2 straps inside its diffusion, a 0.3 um metal3 or metal5 stub runs from each strap and gate bar to the channel, and each net has one metal4 track there. X, Y, OUT, IN and XR get track rows of their own, 1 um from their neighbours. The tall resistors stand in columns at both ends, the two feedback resistors between their mirror arrays and M1, and the replica's input cap at the right. Core and replica mirror each other about the middle, so M1 and its copy are side by side and the mirror arrays are next to them. In the core, M3 and M4 share one diffusion of eight 2.2 um fingers whose drain strips run M3 M4 M3, with a dummy finger at each end. The replica's array holds M3's two fingers between its two dummies, and its M4 stands beside it as a single finger, because a single finger's drain would have to end the diffusion. The replica's load is drawn from XR as two 24.57 um segments and then three 19.78 um segments to VDDA, one generator cell for each length, so that every joint lies between segments of equal length. XT is taken from the joint at the bottom between the two groups and labelled on its metal4 track like the other ports. The metal1 strips cover 30% of the finger width in I1, MC, M3C and the level-shift PMOS, 40% in I2, whose 2.2 um fingers leave too little room between its X strap and the supply drops at 30%, 70% in the core's mirror array, which needs three strap levels in 2.2 um, and 50% elsewhere. A p-tap ring surrounds the cell, and an n-tap strip under the supply rail ties the well. The cell is 137.3 um by 37.0 um (5042 um2 as signoff measures it).
+The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic device generators. NMOS devices stand in one row above the ground rail and PMOS devices in one n-well below the supply rail, with a routing channel between them. Each device's source and drain strips are joined by metal2 straps inside its diffusion, a 0.3 um metal3 or metal5 stub runs from each strap and gate bar to the channel, and each net has one metal4 track there. X, Y, OUT, IN and XR get track rows of their own, 1 um from their neighbours. The tall resistors stand in columns at both ends, the two feedback resistors between their mirror arrays and M1, and the replica's input cap at the right. Core and replica mirror each other about the middle, so M1 and its copy are side by side and the mirror arrays are next to them. In the core, M3 and M4 share one diffusion of eight 2.2 um fingers whose drain strips run M3 M4 M3, with a dummy finger at each end. The replica's array holds M3's two fingers between its two dummies, and its M4 stands beside it as a single finger, because a single finger's drain would have to end the diffusion. The replica's load is drawn from XR as two 24.57 um segments and then three 19.78 um segments to VDDA, one generator cell for each length, so that every joint lies between segments of equal length. XT is taken from the joint at the bottom between the two groups and labelled on its metal4 track like the other ports. The metal1 strips cover 30% of the finger width in I1, MC, M3C and the level-shift PMOS, 40% in I2, whose 2.2 um fingers leave too little room between its X strap and the supply drops at 30%, 70% in the core's mirror array, which needs three strap levels in 2.2 um, and 50% elsewhere. A p-tap ring surrounds the cell, and an n-tap strip under the supply rail ties the well. The cell is 137.0 um by 36.8 um (5042 um2 as signoff measures it).
 
 `signoff run signoff/tia.toml` passes DRC, LVS and extraction, and the transimpedance row at every corner (63.0 dBOhm at ff_cold). The extraction (capacitance only) adds 420 fF of wiring, of which IN carries 11.9 fF, X 26.0 fF, OUT 8.4 fF, Y 11.3 fF, XR 22.0 fF and XT 1.5 fF (the extracted netlist of that run, each coupling cap counted on both its nets). OUT's wiring adds 17 fF to N C_OUT. The mirror loop gain of 0.27 at most against 0.7 (stab, every corner) was measured on the previous drawing, where OUT's wiring added 21 fF.
 
@@ -203,7 +203,7 @@ Thirty mismatch samples at tt (hand runs of the operating point with the kit's m
 | shared tia bias, bias block and everything else | under 0.01 |
 | all together | 11.3 |
 
-The sign-off run's offset bench gives 10.67 mV sigma over its own 30 samples at tt on the extracted tia (9.40 mV on the schematic before the tia was drawn). The shared bias lines no longer add offset. The rest comes from the devices that set X directly (M1, MF, M4 and IB through the FVF) and from the buffer pair. Each of them sits on IN, X or Y, whose capacitance sets the bandwidth, so halving their mismatch would need four times their area and cost more bandwidth than ss_hot has. The stretch row stays missed.
+The offset bench of the last CI run's sign-off run gives 10.35 mV sigma over its own 30 samples at tt on the extracted tia of revision 3 (10.67 mV in the run before, and 9.40 mV on the schematic before the tia was drawn). The shared bias lines no longer add offset. The rest comes from the devices that set X directly (M1, MF, M4 and IB through the FVF) and from the buffer pair. Each of them sits on IN, X or Y, whose capacitance sets the bandwidth, so halving their mismatch would need four times their area and cost more bandwidth than ss_hot has. The stretch row stays missed.
 
 Three attempts were recorded, each a copy of the schematic with one group of devices at twice its length (twice its area), run with `signoff sim` of the offset bench at tt (the same 30 seeds, --schematic) and of the ac bench at ss_hot. The unchanged schematic gives 12.4 mV with those seeds and 1.084 GHz.
 
@@ -249,6 +249,10 @@ The first sign-off command for the logic exited non-zero whenever the testbench 
 ## Comparison without the mirror
 
 The compare bench removes M3, M3C and I2 from the extracted tia by connectivity. I1 and I2 share every net, so I2's fingers are taken by width (39.6 um of the 132 um on X, GP1 and VDDA). D3 is left with about 10 fF of wiring and no DC path, so it gets 1e15 Ohm to VSS. The mirror raises the open-loop gain by 1.1 to 2.4 dB against the 2.7 dB that the letter's Eq. 4 gives for N R/RF = 0.27, and cuts the open-loop bandwidth to 0.39 to 0.49 of the plain core's, more than Eq. 5 gives, because M3C and I2 load X with their drains (runs/compare.md).
+
+## Power-down current at ff_hot
+
+The pd_current row is met with 4.7 uA against 5 uA at ff_hot in the sign-off run of the last CI run, up from 2.03 uA before revision 3; the other corners give 0.07 to 0.30 uA. A hand run of the ladder bench's deck at ff_hot on the extracted tia with EN_A low gives 4.16 uA from VDDA for the analog blocks (the sequencer's 0.41 uA comes on top, section Sequencer power-down current). The largest parts are subthreshold leakage of wide devices whose gates are pulled to their off rails: the level-shift fold's follower (41 um) and its PMOS diode leak 0.87 uA, which the fold's mirror copies into its off pull-down (0.92 uA), the buffer's off switch 0.31 uA, two off pull-ups of the tia bias 0.28 uA each, and the level-shift off switch 0.21 uA. Holding the fold's PMOS gate at VDDA in power-down would take about 0.9 uA of it; that change is not made or run yet, so the row's margin at ff_hot is 6%.
 
 ## Sequencer power-down current
 
