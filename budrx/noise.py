@@ -2,7 +2,7 @@ import math
 import re
 
 from budrx.measure import MeasureError
-from budrx.netlist import Device, TERMINALS, read_subcircuits
+from budrx.netlist import TERMINALS, flatten, read_subcircuits
 
 LINE = re.compile(r"^onoise_total(?:_(.+))? = (\S+)$")
 CAPACITORS = {"cap_cmim"}
@@ -42,29 +42,14 @@ def output_totals(text):
     return total, own
 
 
-def leaves(subcircuits, name, nets=None, path=""):
-    """Every primitive device of a subcircuit with its dotted instance path (lower case) and its
-    nets named as in the subcircuit, an inner net of instance x1 being x1.net."""
-    if name.lower() not in subcircuits:
-        raise MeasureError(f"the netlist has no subcircuit {name}")
-    _, ports, body = subcircuits[name.lower()]
-    if nets is not None and len(nets) != len(ports):
-        raise MeasureError(f"{path} has {len(nets)} pins for the {len(ports)} ports of {name}")
-    mapping = dict(zip((port.lower() for port in ports), nets or [port.lower() for port in ports]))
-    found = []
-    for line in body:
-        words = line.split()
-        if words[0].startswith("."):
-            raise MeasureError(f"{name}: cannot read {line}")
-        device = Device(words)
-        device.nets = [mapping.get(net.lower(), f"{path}{net.lower()}") for net in device.nets]
-        here = f"{path}{device.name.lower()}"
-        if device.kind and device.kind.lower() in subcircuits:
-            found.extend(leaves(subcircuits, device.kind, device.nets, here + "."))
-        else:
-            device.path = here
-            found.append(device)
-    return found
+def leaves(subcircuits, name):
+    """Every primitive device of a subcircuit, from netlist.flatten, with its instance path dotted and
+    its nets in lower case, as ngspice names the noise generators."""
+    devices = flatten(subcircuits, name)
+    for device in devices:
+        device.path = ".".join(part.lower() for part in device.path)
+        device.nets = [net.lower() for net in device.nets]
+    return devices
 
 
 def sides(devices, ports, core, replica):
