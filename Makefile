@@ -32,7 +32,7 @@ endif
 at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at) && $(PYTHON) scripts/netlists.py $(CONFIG)
 
-.PHONY: all sim noise stab eye rx wake settle psrr offset ladder stimuli test signoff pending layout views docs drc lvs pex logic crossings
+.PHONY: all sim noise stab eye rx wake settle psrr offset ladder stimuli test signoff pending layout views docs drc lvs pex logic crossings limiter limiter-ac trim threshold-unit trim-unit limiter-dc
 
 all: sequencer stimuli
 
@@ -72,6 +72,19 @@ offset: sequencer layout
 
 ladder: sequencer layout
 	$(call simulate,ladder)
+
+limiter: sequencer layout stimuli
+	$(call simulate,limiter)
+
+limiter-ac:
+	$(call simulate,limiter_ac)
+
+trim: sequencer layout
+	$(call simulate,trim)
+
+# the limiter's blocks alone, outside CI
+threshold-unit trim-unit limiter-dc: stimuli
+	signoff sim runs/blocks.toml $(subst -,_,$@) --corner $(corner_name) $(at)
 
 test: sequencer layout logic-bench logic-reset
 	$(PYTHON) -m pytest -q tests

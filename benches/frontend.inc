@@ -15,4 +15,4 @@ coutp outp 0 100f
 coutn outn 0 100f
 
 .include $ROOT/ip/budrx.spice
-xfrontend vdda 0 in iref_pin en_a fc outp outn budrx_analog
+xfrontend vdda 0 in iref_pin en_a fc outp outn bias_gate bias_cascode budrx_analog

@@ -98,7 +98,7 @@ coutp outp 0 100f
 coutn outn 0 100f
 ilight 0 in pulse(0 {light} 0 75p 75p {width} {period})
 .include {root}/ip/budrx.spice
-xfrontend vdda 0 in iref_pin en_a fc outp outn budrx_analog
+xfrontend vdda 0 in iref_pin en_a fc outp outn bias_gate bias_cascode budrx_analog
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(en_a)

@@ -10,7 +10,7 @@ rfc fc_source fc 100
 * bias path
 iref 0 iref_pin 50u
 rref iref_pin 0 100Meg
-xbias vdda 0 iref_pin en_a itia irep ibuf bias
+xbias vdda 0 iref_pin en_a itia irep ibuf bias_gate bias_cascode bias
 xtia_bias vdda 0 itia irep en_a fc xt gp1 gpb vcn gls tia_bias
 
 * the drawn cell, with the buffer as its load

@@ -384,3 +384,38 @@ def last_outside(time, value, final, band, after):
     window = time >= after
     outside = np.flatnonzero(np.abs(value[window] - final) > band)
     return float(time[window][outside[-1]]) if outside.size else float(after)
+
+
+def decisions(time, value, bits, start, unit, steps=64, span=3):
+    """A sampler that decides on the sign of `value`, at every phase over `span` bits.
+
+    Bit k occupies [start + k*unit, start + (k+1)*unit) at the input. The
+    horizontal eye is the longest run of phases with no wrong decision, and the
+    sampler sits at its centre; with no such phase it sits where the fewest bits
+    go wrong and the eye is zero. The margin is the least distance of a bit's
+    level from zero on the side of its own value, negative for a wrong one."""
+    bits = np.array(list(bits))
+    if set(bits.tolist()) != {0, 1}:
+        raise MeasureError("the pattern needs ones and zeros")
+    sign = 2 * bits - 1
+    phases = (np.arange(steps * span) + 0.5) / steps
+    levels = [sample(time, value, start + unit * (np.arange(len(bits)) + phase)) for phase in phases]
+    errors = np.array([int(np.sum(sign * level <= 0)) for level in levels])
+    best_run, best_end, run = 0, None, 0
+    for index, count in enumerate(errors):
+        run = run + 1 if count == 0 else 0
+        if run > best_run:
+            best_run, best_end = run, index
+    if best_run:
+        chosen = best_end - best_run // 2
+    else:
+        chosen = int(np.argmin(errors))
+    level = levels[chosen]
+    high_level, low_level = settled_levels(level, bits.tolist())
+    return {
+        "errors": int(errors[chosen]),
+        "eye_ui": best_run / steps,
+        "phase": float(phases[chosen]),
+        "margin": float(np.min(sign * level)),
+        "swing": high_level - low_level,
+    }

@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS IREF EN_A ITIA IREP IBUF
+.subckt bias VDDA VSS IREF EN_A ITIA IREP IBUF GATE CASCODE
 
 * reference
 * The reference runs on IREF in power-down too, so its gate and cascode lines stay

@@ -1,5 +1,5 @@
-.subckt budrx_analog VDDA VSS IN IREF EN_A FC OUTP OUTN
-xbias VDDA VSS IREF EN_A itia irep ibuf bias
+.subckt budrx_analog VDDA VSS IN IREF EN_A FC OUTP OUTN GATE CASCODE
+xbias VDDA VSS IREF EN_A itia irep ibuf GATE CASCODE bias
 xtia_bias VDDA VSS itia irep EN_A FC xt gp1 gpb vcn gls tia_bias
 xtia VDDA VSS IN x xr gp1 gpb vcn gls EN_A xt tia
 xbuffer VDDA VSS x xr OUTP OUTN ibuf EN_A FC buffer
@@ -28,5 +28,5 @@ cw_fc FC VSS 20f
 
 .subckt budrx VDDA VDDD VSS IN IREF EN CLK READY OUTP OUTN
 xsequencer VDDD VSS CLK EN en_a fc READY sequencer
-xanalog VDDA VSS IN IREF en_a fc OUTP OUTN budrx_analog
+xanalog VDDA VSS IN IREF en_a fc OUTP OUTN gate cascode budrx_analog
 .ends budrx

@@ -1,76 +1,0 @@
-bw ss_hot
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.temp 100
-.subckt bias VDDA VSS IREF EN_A ITIA IREP IBUF
-
-* reference
-* The reference runs on IREF in power-down too, so its gate and cascode lines stay
-* at their bias and need no charging at wake. IREF splits a ninth into the gate
-* diode and the rest into the cascoded copy, so the cascode copy can be a diode and
-* every device of the reference sits in saturation. A cascode whose drain is the
-* mirror's gate cannot, because the kit's saturation voltage leaves less than a VGS
-* for two devices at ff_hot.
-* 5.6 uA, one finger of the mirror. A small share, because its drain sits higher
-* than the mirror's and the share moves with the corner.
-xmgate gate gate VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1
-* the drop to the cascode gate sets the mirrors' drains
-xrcascode cascode gate VSS rsil w=0.5u l=1400u
-* the drop above it keeps the reference's cascode in saturation
-xrdrain IREF cascode VSS rsil w=0.5u l=400u
-* 44 uA, eight fingers of the unit's nine
-xmref source_ref gate VSS VSS sg13_lv_nmos w=7.84u l=0.2u ng=8
-* eight ninths of the unit's cascode
-xmcref IREF cascode source_ref VSS sg13_lv_nmos w=48u l=0.2u ng=24
-
-* sink units
-* Every unit is a copy of the reference under a drain switch of two stacked
-* devices, which keeps the off-state leakage low at ff_hot. Four units a line, 200 uA,
-* for a stiff local diode in each block. The lines run at this current whenever EN_A
-* is high, because a boost that stops when FC falls cannot stop at exactly the
-* instant that the receiving diode's extra units do, and the difference kicked the
-* gate trees by 20 to 60 mV.
-xutia1 VSS gate cascode EN_A ITIA bias_unit
-xutia2 VSS gate cascode EN_A ITIA bias_unit
-xutia3 VSS gate cascode EN_A ITIA bias_unit
-xutia4 VSS gate cascode EN_A ITIA bias_unit
-xurep1 VSS gate cascode EN_A IREP bias_unit
-xurep2 VSS gate cascode EN_A IREP bias_unit
-xurep3 VSS gate cascode EN_A IREP bias_unit
-xurep4 VSS gate cascode EN_A IREP bias_unit
-xubuf1 VSS gate cascode EN_A IBUF bias_unit
-xubuf2 VSS gate cascode EN_A IBUF bias_unit
-xubuf3 VSS gate cascode EN_A IBUF bias_unit
-xubuf4 VSS gate cascode EN_A IBUF bias_unit
-
-.ends bias
-
-.subckt bias_unit VSS GATE CASCODE SWITCH LINE
-xmirror source GATE VSS VSS sg13_lv_nmos w=9u l=0.2u ng=9
-xcascode drain CASCODE source VSS sg13_lv_nmos w=54u l=0.2u ng=27
-xswitch1 middle SWITCH drain VSS sg13_lv_nmos w=60u l=0.13u ng=6
-xswitch2 LINE SWITCH middle VSS sg13_lv_nmos w=60u l=0.13u ng=6
-.ends bias_unit
-
-vdd vdda 0 1.08
-iref 0 iref 50u
-rref iref 0 100Meg
-ven en 0 pwl(0 0 2n 0 2.05n 1.08)
-xb vdda 0 iref en itia irep ibuf bias
-xpditia itia itia vdda vdda sg13_lv_pmos w=26.4u l=0.2u ng=8
-xoffitia itia en vdda vdda sg13_lv_pmos w=1u l=0.13u
-clitia itia 0 0.2p
-xpdirep irep irep vdda vdda sg13_lv_pmos w=26.4u l=0.2u ng=8
-xoffirep irep en vdda vdda sg13_lv_pmos w=1u l=0.13u
-clirep irep 0 0.2p
-xpdibuf ibuf ibuf vdda vdda sg13_lv_pmos w=26.4u l=0.2u ng=8
-xoffibuf ibuf en vdda vdda sg13_lv_pmos w=1u l=0.13u
-clibuf ibuf 0 0.2p
-.options method=gear reltol=1e-4
-.control
-save v(itia) v(xb.cascode) v(xb.gate) v(iref)
-tran 20p 200n 0 20p
-wrdata bw.txt v(itia) v(xb.cascode) v(xb.gate) v(iref)
-.endc
-.end

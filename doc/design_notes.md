@@ -268,3 +268,15 @@ The both-edge count has ten flip-flops and a latch where the first cut had four 
 ## Crossings
 
 The crossings run (`make crossings`, recorded in the runs folder) covers ac, noise, stab, eye and psrr at ff with a low supply at 100 C, ff against worst-case passives at 0 C, ss against best-case passives at 100 C, fs at 0 C and sf at 100 C. Every row is met there. The least margins are at ss with best-case passives at 100 C, where RF is lowest while the devices are slowest: noise 6.37 pA/rtHz, bandwidth 1.17 GHz and 28.5 uA/V of supply ripple at 100 MHz. The least phase margin, 57.3 degrees, is at ff against worst-case passives at 0 C.
+
+## Limiter
+
+The lane (ip/lane.spice) puts the limiter's three blocks behind the front end's buffer, each fed by its own bias units on the front end's reference lines and switched by the lane's EN_A. The threshold block holds the top of OUTP and the top of OUTN. Because OUTP + OUTN is fixed by the buffer's tail, THP - THN is the mean of the top and the bottom of OUTP - OUTN. The limiter's first stage sums two matched degenerated pairs, one on OUTP/OUTN and one on THP/THN, so its output crosses zero at half the received swing, and five resistor-loaded stages with cross-coupled capacitors and an output stage follow. The trim DAC steers binary-weighted units between the first stage's loads. The threshold follows the front end's own offset, so the trim corrects the offset of the decision itself: the first stage's pairs and the holds.
+
+### Failures on the way
+
+1. The first threshold (an amplifier driving a charger from a second stage) settled 2 to 6 mV above the input's top and took over 100 ns to acquire, because the loop overshot and its gain changed about a thousandfold with the charger's current (threshold unit bench, every corner). The present holds use three resistor-loaded stages with a degenerated charger.
+2. A PMOS switch that reset each hold to its input during FC injected its charge at FC's fall and left the hold 2.7 mV above the top of OUTN with nothing to bring it down (threshold unit bench, tt). The reset is now a small sink that pulls the hold down against the charger during FC.
+3. With a symmetric last stage the charger conducted at balance and the holds crept up to 57 mV above the input at ff_hot. A 15 uA lift into each load of the last stage keeps the charger off at balance.
+4. The trim DAC was sized for a first stage of 4 mS, and the first stage has 0.53 mS at tt, so a step came out at 2.4 mV. Halving the unit gives a step of 1.2 mV and a range of 38 mV at tt (trim bench, tt, 10 samples).
+5. The limiter's gain chain reaches 0.95 to 1.54 GHz against 2.5 GHz. The kit's gate-drain and gate-source overlap capacitance holds each resistor-loaded stage to about 6 to 10 GHz of gain-bandwidth at this current, and the cross-coupled capacitors are near their limit (15 fF gives 17 dB of peaking at tt). This is the first recorded attempt at the bandwidth row.
