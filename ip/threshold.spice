@@ -46,10 +46,11 @@ xfbc c_p b_n tail_c VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xtailc tail_c NGATE VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xrlc_n VDDA c_n VSS rhigh w=0.5u l=10u
 xrlc_p VDDA c_p VSS rhigh w=0.5u l=10u
-* 15 uA into each load, so that at balance the charger's gate sits only about 0.14 V
-* under VDDA and the charger is off, while a full swing takes it 0.7 V down
-xliftc_n c_n PGATE VDDA VDDA sg13_lv_pmos w=6u l=0.5u ng=1
-xliftc_p c_p PGATE VDDA VDDA sg13_lv_pmos w=6u l=0.5u ng=1
+* 10 uA into each load, so that at balance the charger's gate sits about 0.27 V under
+* VDDA and the charger nearly off, while a full swing takes it 0.8 V down. With 15 uA
+* the holds sat 4 mV under the tops at ss_cold.
+xliftc_n c_n PGATE VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1
+xliftc_p c_p PGATE VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1
 
 * charger
 * degenerated, so that its current and the loop's crossover stay bounded
@@ -59,7 +60,7 @@ xcharge HOLD c_n charge_source VDDA sg13_lv_pmos w=2u l=0.5u ng=1
 * reset while FC is high
 * A small sink pulls the hold down against the charger, so the hold follows its input
 * during FC and the sink's switch injects its charge away from the hold cap.
-xfcsink fc_drain NGATE VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
+xfcsink fc_drain NGATE VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 xfcswitch HOLD FC fc_drain VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * bleed, under a nanoampere, so the hold droops under 1% of a 2 uApp swing in 7 bits

@@ -5,16 +5,20 @@ BUDRX is a hard-macro optical receiver front end on IHP SG13G2 for the optical I
 ```
             VDDA                                          VDDD
  IREF --> [bias] --ITIA, IREP, IBUF--> tia, buffer          |
+             \--reference lines--> the lane's own bias units for the limiter's blocks
  EN ----> [sequencer] --EN_A, FC--> analog blocks     CLK -+-> [sequencer] --> READY
  IN  ----> [tia_core] --X-------------------------\
-           (PD 300 fF)                              >--[buffer]--> OUTP, OUTN (100 fF each)
-           [tia_replica] --XR--(50 MHz low-pass)--/
-           [tia_bias] --gate lines and the level-shift gate, shared by core and replica
+           (PD 300 fF)                              >--[buffer]--> OUTP, OUTN --[threshold]--THP, THN
+           [tia_replica] --XR--(50 MHz low-pass)--/                  |                  |
+           [tia_bias] --gate lines and the level-shift gate         [limiter] <---------/
+                                                          TRIM[5:0]--[trim_dac]--^  --> DOUTP, DOUTN
 ```
 
 The mirror returns N times the input current into the load resistor R of the common-source stage, which raises the open-loop gain to (gm1 + N/RF) R / (1 - N R/RF) without extra headroom (S. Mizuno, F. Naito and M. Nakamura, "Bandwidth enhancement technique for TIA using flipped voltage follower", IEICE Electronics Express 14(10), 2017, Section 3). The design keeps N R/RF near 0.3 and judges it as the peak gain of the broken positive loop.
 
 Core and replica share every gate line, the level-shift gate and the cascode gate, so a line that is still settling after a wake moves X and XR alike and leaves the differential output alone. The level-shift current comes from an open-loop generator whose current falls with temperature, so that the output node sits near 0.3 V at every corner and X stays inside the window that keeps every device in saturation. The cascode gate is a tap on the replica's load resistor, so the drains of M1 and M3 follow X over the corners. The reference follows XR through a low-pass near 50 MHz, which keeps the replica's noise out of the output; part of its capacitance returns to VDDA directly and part through a node that leads VDDA, so that it still follows the supply ripple that X carries.
+
+The lane (ip/lane.spice) adds a limiting post-amplifier behind the buffer. The threshold block holds the top of OUTP and the top of OUTN, and because the buffer's tail fixes OUTP + OUTN, THP - THN is the mean of the top and the bottom of OUTP - OUTN. The limiter's first stage subtracts THP - THN from OUTP - OUTN with two matched degenerated pairs, so it decides at half the received swing, with steady light too, and six more stages bring the difference to a logic-level swing on DOUTP and DOUTN. The trim DAC steers binary-weighted units between the first stage's loads and cancels the offset of the decision itself, the first stage's and the holds', with one code per die. The lane's blocks draw their bias from units of their own on the front end's reference lines, switched by the lane's EN_A. The front end's rows and benches keep the 100 fF loads that the specification names.
 
 ## Results
 
@@ -98,6 +102,8 @@ The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic devic
 | CLK | input | 100 MHz clock with a duty cycle of 45 to 55%, running in power-down too |
 | READY | output | high 40 to 46.5 ns after EN over the allowed duty cycle and clock phase, once every output level is within 5% of its settled value at 2 and 20 uApp |
 | OUTP, OUTN | output | differential output, each loaded with 100 fF; OUTP rises with light |
+| TRIM[5:0] | input | the lane only: static offset trim code from a chip register, offset binary, 100000 = no correction |
+| DOUTP, DOUTN | output | the lane only: limited differential output, 50 fF each; DOUTP - DOUTN is positive for a lit bit |
 
 The sequencer counts both edges of the gated clock from EN. FC ends 10 ns before READY, 30 to 35.5 ns after EN. EN low clears everything at once, so READY and FC fall with EN and a new enable starts the count again. The eye and receive benches start the light before EN and judge their PRBS7 period from the first whole bit after READY.
 
@@ -124,6 +130,10 @@ make test                # layout, sequencer synthesis and bench, the model's co
 | make psrr | supply ripple at the output referred to the input at 10 MHz, 100 MHz and 1 GHz |
 | make offset | differential output offset, no light |
 | make ladder | DC levels of the core and the buffer's tail, no light |
+| make limiter | the lane from power-down, PRBS7 at 2 and 20 uApp, decisions on DOUTP - DOUTN from READY |
+| make limiter-ac | the limiter's gain and bandwidth into 50 fF a side |
+| make trim | the trim code of each of 30 mismatch samples, found at 27 C and 1.2 V, and the decision's offset at the corner |
+| make threshold-unit, trim-unit, limiter-dc | the threshold, the trim DAC and the limiter alone, outside CI (runs/blocks.toml) |
 | make signoff | `signoff run signoff/budrx.toml`, every row at every corner |
 | make model | the Verilog-A model: the extracted core's AC, noise and wake runs, the fit, and the model's own runs, with bw_error_pct and in_int_na |
 | make model-table | model/params.csv, the fitted parameters at every corner, from a sign-off run's model bench |

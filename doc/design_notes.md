@@ -277,6 +277,33 @@ The lane (ip/lane.spice) puts the limiter's three blocks behind the front end's 
 
 1. The first threshold (an amplifier driving a charger from a second stage) settled 2 to 6 mV above the input's top and took over 100 ns to acquire, because the loop overshot and its gain changed about a thousandfold with the charger's current (threshold unit bench, every corner). The present holds use three resistor-loaded stages with a degenerated charger.
 2. A PMOS switch that reset each hold to its input during FC injected its charge at FC's fall and left the hold 2.7 mV above the top of OUTN with nothing to bring it down (threshold unit bench, tt). The reset is now a small sink that pulls the hold down against the charger during FC.
-3. With a symmetric last stage the charger conducted at balance and the holds crept up to 57 mV above the input at ff_hot. A 15 uA lift into each load of the last stage keeps the charger off at balance.
+3. With a symmetric last stage the charger conducted at balance and the holds crept up to 57 mV above the input at ff_hot. A lift into each load of the last stage keeps the charger nearly off at balance. At 15 uA the holds sat 4 mV under the tops at ss_cold and the lane's eye at 2 uApp there closed to 0.016 UI with a worst bit 0.25 mV from the threshold (limiter bench, ss_cold). At 10 uA, with a sink of a quarter of the current during FC, the same bench gives 0.92 UI and 291 mV.
 4. The trim DAC was sized for a first stage of 4 mS, and the first stage has 0.53 mS at tt, so a step came out at 2.4 mV. Halving the unit gives a step of 1.2 mV and a range of 38 mV at tt (trim bench, tt, 10 samples).
 5. The limiter's gain chain reaches 0.95 to 1.54 GHz against 2.5 GHz. The kit's gate-drain and gate-source overlap capacitance holds each resistor-loaded stage to about 6 to 10 GHz of gain-bandwidth at this current, and the cross-coupled capacitors are near their limit (15 fF gives 17 dB of peaking at tt). This is the first recorded attempt at the bandwidth row.
+
+### Threshold at READY
+
+The holds are released at FC's fall, 10 ns before READY, and approach the tops of OUTP and OUTN from below. The threshold's distance from the middle of the received swing, THP - THN less the mean of the settled one and zero levels of OUTP - OUTN, read from the limiter bench's waveforms at each corner:
+
+| Corner | Swing at 2 uApp (mV) | At FC's fall (mV) | At READY (mV) | 10 ns after READY (mV) | At 20 uApp, at READY (mV) |
+|---|---|---|---|---|---|
+| tt | 7.34 | 2.43 | 0.73 | -0.13 | 5.85 |
+| ss_cold | 7.18 | 3.92 | -0.47 | -0.86 | 5.09 |
+| ss_hot | 11.10 | 2.99 | 1.19 | 0.09 | 9.61 |
+| ff_cold | 5.43 | 1.74 | 0.41 | -0.15 | 3.79 |
+| ff_hot | 8.31 | 0.70 | 0.36 | -0.09 | 4.50 |
+
+At READY the threshold lies within 11% of the swing from the middle at 2 uApp and within 9% at 20 uApp, which is the threshold's entry in the wake budget. The front end's own output is within 5% of its levels at READY, so the decision margin at READY is at least a third of half the swing. The threshold unit bench, which judges the largest error over a PRBS7 period from 10 ns after FC's fall with the band of the threshold's targets (0.3 mV at 2 uApp), gives 1.7 to 2.6 mV and no acquisition within 97 ns at any corner, so the threshold's own targets are not met (pending).
+
+### Steady light and overload
+
+Hand runs of the limiter bench at tt (signoff sim of runs/blocks.toml, limiter_light, and of the limiter bench with ipp = 200u):
+
+| Light | Errors | Horizontal eye (UI) | Worst bit (mV) | Swing at the limiter's input (mV) |
+|---|---|---|---|---|
+| 20 uApp, no steady light | 0 | 0.906 | 648 | 72.7 |
+| 20 uApp over 50 uA | 0 | 0.906 | 648 | 59.7 |
+| 20 uApp over 100 uA | 0 | 0.781 | 606 | 25.0 |
+| 200 uApp | 0 | 0.500 | 598 | 344.6 |
+
+Steady light unbalances the buffer's pair and lowers the swing at the limiter's input, and the threshold follows the levels. Only tt was run.
