@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round; cases 31 to 45 from the third round, a reading of the built design. Figures are from the schematic, except where a row names the extracted tia. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round; cases 31 to 45 from the third round, a reading of the built design. Rows 46 and 47 are the project's own, and rows 48 to 50 carry revision 3's cases 46 to 48. Figures are from the schematic, except where a row names the extracted tia. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +245,20 @@ The plan was reviewed before design work by readers who had only the specificati
      - A limiter would saturate on the offset.
      - serious
      - Trim DAC and threshold of the limiting post-amplifier.
-     - trim and limiter benches
-     - Not built: later work.
+     - trim, limiter and limiter_ac benches, every corner; trim over 30 mismatch samples
+     - The lane decides every bit right at 2 and 20 uApp at every corner on the nominal circuit (limiter bench). The threshold follows the front end's offset, and the trim cancels the decision's own offset to within 0.72 mV at tt, but not at the hot corners (offset_trimmed pending); the mismatch runs with each sample's code are not built.
    * - 40
      - Steady light halves the buffer's margin.
      - minor
      - Stated in the datasheet with the limiter.
-     - limiter bench with steady light
-     - Not built: later work.
+     - limiter bench with steady light, hand run at tt
+     - 50 uA of steady light under 20 uApp: no error, 0.906 UI, swing at the limiter's input 59.7 against 72.7 mV (design notes, Limiter). Only tt was run.
    * - 41
      - Overload at 200 uApp.
      - minor
      - The overload level stated in the datasheet.
-     - hand run
-     - Not rerun for revision 3.
+     - hand run of the limiter bench at 200 uApp, tt
+     - No error through the limiter, with a horizontal eye of 0.50 UI (design notes, Limiter). Only tt was run.
    * - 42
      - One lane's events in its neighbours.
      - serious
@@ -295,3 +295,21 @@ The plan was reviewed before design work by readers who had only the specificati
      - None yet; the fold's PMOS gate held at VDDA in power-down would save about 0.9 uA (design notes, Power-down current at ff_hot).
      - wake (i_pd_ua), ff_hot
      - 4.7 uA against 5 uA in the sign-off run of the last CI run; 4.16 uA of it from the analog blocks (hand run of the ladder deck with EN_A low).
+   * - 48
+     - Revision 3's case 46: the limiter's gain cannot reach its swing, and a 1.5 GHz limiter closes the eye.
+     - serious
+     - Gain of at least 42 dB and bandwidth of at least 2.5 GHz, the worst bit judged 200 mV from the threshold.
+     - limiter_ac and limiter benches, every corner
+     - Gain 41.4 dB (ss_hot) to 51.1 dB (ff_cold) and bandwidth 0.95 to 1.54 GHz, both rows pending. The lane's worst bit still sits 291 mV or more from the threshold at every corner (limiter bench).
+   * - 49
+     - Revision 3's case 47: thresholds that decide wrongly with steady light or over PRBS7 runs.
+     - serious
+     - The mean of a top hold of OUTP and a top hold of OUTN, which is the mean of the top and the bottom of OUTP - OUTN because the buffer's tail fixes their sum, released at FC's fall.
+     - limiter bench, every corner; threshold unit bench; steady light by hand at tt
+     - No decision error at any corner or at 50 and 100 uA of steady light; at READY the threshold lies within 11% of the swing from the middle. The holds' own attack, droop and acquisition targets are not met (pending).
+   * - 50
+     - Revision 3's case 48: a trim searched at every corner, where TRIM is written once.
+     - serious
+     - One code per sample found at 27 C and 1.2 V of the corner's process, judged at the corner's temperature and supply in the same run.
+     - trim bench, 30 samples, every corner
+     - 0.72 mV at tt, up to 4.48 mV at ff_hot in 10 samples by hand; three recorded attempts, pending.

@@ -174,6 +174,27 @@ Ripple on VDDA, referred to the input through the differential output, from the 
 
 The untrimmed differential output offset is 10.35 mV sigma over 30 mismatch samples at tt (offset bench of the sign-off run, extracted tia), against the specification's stretch goal of 3 mV. M1, the buffer pair, MF, M4 and IB carry most of it. The next stage must tolerate it or trim it.
 
+## Limiting post-amplifier
+
+The lane adds the threshold, the trim DAC and the limiter behind OUTP and OUTN. Its ports are those of the front end with TRIM[5:0] and DOUTP/DOUTN. The limiter decides at THP - THN, the mean of the held tops of OUTP and OUTN, which is the middle of the received swing. DOUTP - DOUTN is positive for a lit bit. TRIM is written once per die with the code that nulls the decision's offset in the dark at 27 C and 1.2 V; 100000 gives no correction.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gain (dB) | 47.7 | 41.7 | 41.4 | 51.1 | 48.5 |
+| bandwidth into 50 fF (GHz) | 1.33 | 1.19 | 0.95 | 1.54 | 1.18 |
+| decision errors from READY, 2 and 20 uApp | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| horizontal eye at 2 / 20 uApp (UI) | 0.86 / 0.91 | 0.92 / 0.91 | 0.78 / 0.83 | 0.88 / 0.89 | 0.89 / 0.91 |
+| worst bit from the threshold at 2 uApp (mV) | 500 | 291 | 347 | 576 | 632 |
+| limited swing at 2 uApp, one less zero (mV) | 1153 | 674 | 856 | 1324 | 1434 |
+| power of the limiter's blocks (mW) | 3.76 | 2.56 | 2.44 | 5.67 | 5.05 |
+| trim step at the limiter's input (mV) | 1.22 to 1.28 | | 1.58 to 1.65 | | 1.39 to 1.45 |
+
+The limiter's power row is judged at tt only (at most 4 mW) and is reported apart from the front end's power row. The input capacitance is 46 fF a side for the limiter and 18 fF for the threshold. The figures come from signoff sim runs of the limiter, limiter_ac and trim benches (trim over 10 samples); the sign-off run's table is in the README.
+
+The trim's range covers 38 mV at tt, 44 mV at ff_hot and 49 mV at ss_hot on either side, 4 to 5 sigma of the untrimmed decision offset (8.3 mV sigma at tt). With the code found at 27 C and 1.2 V the decision's offset at the limiter's input is at most 0.72 mV at tt, but up to 2.76 mV at ss_hot and 4.48 mV at ff_hot, over the project's 1 mV (trim bench, 10 samples each).
+
+At tt the lane decides 20 uApp without error over 50 and 100 uA of steady light, with horizontal eyes of 0.91 and 0.78 UI, and 200 uApp with 0.50 UI (hand runs, design notes). Other corners were not run.
+
 ## Power-down and wake
 
 EN low clears the sequencer and, through EN_A, opens every bias line and pulls every gate to its off rail. The bias block's reference keeps running on IREF. EN high starts fast charge (FC), which shorts the filter resistors of every gate line and the level-shift gate, and adds three units at constant density to the level-shift generator. The sequencer counts both edges of CLK, whose duty cycle must lie from 45 to 55%.
