@@ -312,4 +312,4 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - One code per sample found at 27 C and 1.2 V of the corner's process, judged at the corner's temperature and supply in the same run.
      - trim bench, 30 samples, every corner
-     - 0.72 mV at tt, up to 4.48 mV at ff_hot in 10 samples by hand; three recorded attempts, pending.
+     - 0.72 mV at tt, 1.16 at ss_cold, 1.99 at ff_cold, 3.59 at ss_hot and 6.77 mV at ff_hot, worst of 30 samples in the sign-off run of the last CI run; three recorded attempts, pending.

@@ -17,7 +17,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?
 
 # what each command bench's figures come from, where signoff only says "configured"
 SOURCES = {"model": "model fitted to tia extracted", "logic": "sequencer RTL and synthesised netlist",
-           "flow": "routed sequencer"}
+           "flow": "routed sequencer", "limiter_ac": "limiter schematic",
+           "limiter": "lane: tia extracted, limiter's blocks schematic",
+           "trim": "tia extracted, limiter's blocks schematic"}
 
 
 # where the benches that no corner bears on take their figures

@@ -53,6 +53,13 @@ The table below comes from the sign-off run `signoff run signoff/budrx.toml` of 
 | noise_out | at most 7 pA/rtHz | 6.613 pA/rtHz | ff_hot | tia extracted | met |
 | model_transimpedance | at least 62 dBOhm | 63.02 dBOhm | ff_cold | model fitted to tia extracted | met |
 | model_bandwidth | at least 1 GHz | 1.021 GHz | ss_hot | model fitted to tia extracted | met |
+| offset_trimmed | at most 1 mV | 6.773 mV | ff_hot sample 30 | tia extracted, limiter's blocks schematic | missed, pending |
+| limiter_errors | at most 0  | 0  | tt ipp=2u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_eye_ui | at least 0.6 UI | 0.7812 UI | ss_hot ipp=2u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_margin | at least 200 mV | 291.3 mV | ss_cold ipp=2u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_power | at most 4 mW | 3.76 mW | tt ipp=20u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_gain | at least 42 dB | 41.39 dB | ss_hot | limiter schematic | missed, pending |
+| limiter_bandwidth | at least 2.5 GHz | 0.9527 GHz | ss_hot | limiter schematic | missed, pending |
 
 Every figure by corner:
 
@@ -83,6 +90,8 @@ Every figure by corner:
 | noise_out | pA/rtHz | 6.136 | 5.965 | 6.149 | 6.593 | 6.613 |
 | model_transimpedance | dBOhm | 64.87 | 64.5 | 67.59 | 63.02 | 65.82 |
 | model_bandwidth | GHz | 1.545 | 1.206 | 1.021 | 2.004 | 1.502 |
+| limiter_gain | dB | 47.67 | 41.69 | 41.39 | 51.05 | 48.55 |
+| limiter_bandwidth | GHz | 1.325 | 1.193 | 0.9527 | 1.539 | 1.179 |
 <!-- end of results:characteristics -->
 
 ## Layout

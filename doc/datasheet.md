@@ -46,6 +46,13 @@ Every figure here comes from the sign-off run (`signoff run signoff/budrx.toml`)
 | noise_out | at most 7 pA/rtHz | 6.613 pA/rtHz | ff_hot | tia extracted | met |
 | model_transimpedance | at least 62 dBOhm | 63.02 dBOhm | ff_cold | model fitted to tia extracted | met |
 | model_bandwidth | at least 1 GHz | 1.021 GHz | ss_hot | model fitted to tia extracted | met |
+| offset_trimmed | at most 1 mV | 6.773 mV | ff_hot sample 30 | tia extracted, limiter's blocks schematic | missed, pending |
+| limiter_errors | at most 0  | 0  | tt ipp=2u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_eye_ui | at least 0.6 UI | 0.7812 UI | ss_hot ipp=2u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_margin | at least 200 mV | 291.3 mV | ss_cold ipp=2u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_power | at most 4 mW | 3.76 mW | tt ipp=20u | lane: tia extracted, limiter's blocks schematic | met |
+| limiter_gain | at least 42 dB | 41.39 dB | ss_hot | limiter schematic | missed, pending |
+| limiter_bandwidth | at least 2.5 GHz | 0.9527 GHz | ss_hot | limiter schematic | missed, pending |
 
 Every figure by corner:
 
@@ -76,6 +83,8 @@ Every figure by corner:
 | noise_out | pA/rtHz | 6.136 | 5.965 | 6.149 | 6.593 | 6.613 |
 | model_transimpedance | dBOhm | 64.87 | 64.5 | 67.59 | 63.02 | 65.82 |
 | model_bandwidth | GHz | 1.545 | 1.206 | 1.021 | 2.004 | 1.502 |
+| limiter_gain | dB | 47.67 | 41.69 | 41.39 | 51.05 | 48.55 |
+| limiter_bandwidth | GHz | 1.325 | 1.193 | 0.9527 | 1.539 | 1.179 |
 <!-- end of results:characteristics -->
 
 The transimpedance is v(X) over the photocurrent at 100 MHz, and the bandwidth is the -3 dB point against the 10 MHz value, both from the ac bench. The input noise is the rms average of the input-referred density over 10 MHz to 1 GHz from .noise at X. The eye is the vertical opening of OUTP - OUTN at the best sampling phase over the settled swing (the levels at the ends of runs of five or more equal bits), over one PRBS7 period.
@@ -187,11 +196,14 @@ The lane adds the threshold, the trim DAC and the limiter behind OUTP and OUTN. 
 | worst bit from the threshold at 2 uApp (mV) | 500 | 291 | 347 | 576 | 632 |
 | limited swing at 2 uApp, one less zero (mV) | 1153 | 674 | 856 | 1324 | 1434 |
 | power of the limiter's blocks (mW) | 3.76 | 2.56 | 2.44 | 5.67 | 5.05 |
-| trim step at the limiter's input (mV) | 1.22 to 1.28 | | 1.58 to 1.65 | | 1.39 to 1.45 |
+| trim step at the limiter's input (mV) | 1.21 to 1.28 | 1.17 to 1.24 | 1.58 to 1.65 | 1.04 to 1.10 | 1.39 to 1.45 |
+| trim range either side (mV) | 37.4 | 36.1 | 48.8 | 32.2 | 42.9 |
+| untrimmed decision offset, sigma of 30 (mV) | 8.55 | 7.65 | 9.83 | 8.55 | 12.72 |
+| trimmed decision offset, worst of 30 (mV) | 0.72 | 1.16 | 3.59 | 1.99 | 6.77 |
 
-The limiter's power row is judged at tt only (at most 4 mW) and is reported apart from the front end's power row. The input capacitance is 46 fF a side for the limiter and 18 fF for the threshold. The figures come from signoff sim runs of the limiter, limiter_ac and trim benches (trim over 10 samples); the sign-off run's table is in the README.
+The limiter's power row is judged at tt only (at most 4 mW) and is reported apart from the front end's power row. The input capacitance is 46 fF a side for the limiter and 18 fF for the threshold. The figures come from the limiter, limiter_ac and trim benches of the sign-off run of the last CI run (trim over 30 mismatch samples at every corner).
 
-The trim's range covers 38 mV at tt, 44 mV at ff_hot and 49 mV at ss_hot on either side, 4 to 5 sigma of the untrimmed decision offset (8.3 mV sigma at tt). With the code found at 27 C and 1.2 V the decision's offset at the limiter's input is at most 0.72 mV at tt, but up to 2.76 mV at ss_hot and 4.48 mV at ff_hot, over the project's 1 mV (trim bench, 10 samples each).
+The code is found at 27 C and 1.2 V of the corner's process and judged at the corner's own temperature and supply. It nulls the decision's offset to within 0.72 mV where it is found, but the offset then drifts with temperature, so the project's 1 mV is met at tt only. The range covers 4 sigma of the untrimmed offset except at ff_cold and ff_hot.
 
 At tt the lane decides 20 uApp without error over 50 and 100 uA of steady light, with horizontal eyes of 0.91 and 0.78 UI, and 200 uApp with 0.50 UI (hand runs, design notes). Other corners were not run.
 

@@ -278,8 +278,12 @@ The lane (ip/lane.spice) puts the limiter's three blocks behind the front end's 
 1. The first threshold (an amplifier driving a charger from a second stage) settled 2 to 6 mV above the input's top and took over 100 ns to acquire, because the loop overshot and its gain changed about a thousandfold with the charger's current (threshold unit bench, every corner). The present holds use three resistor-loaded stages with a degenerated charger.
 2. A PMOS switch that reset each hold to its input during FC injected its charge at FC's fall and left the hold 2.7 mV above the top of OUTN with nothing to bring it down (threshold unit bench, tt). The reset is now a small sink that pulls the hold down against the charger during FC.
 3. With a symmetric last stage the charger conducted at balance and the holds crept up to 57 mV above the input at ff_hot. A lift into each load of the last stage keeps the charger nearly off at balance. At 15 uA the holds sat 4 mV under the tops at ss_cold and the lane's eye at 2 uApp there closed to 0.016 UI with a worst bit 0.25 mV from the threshold (limiter bench, ss_cold). At 10 uA, with a sink of a quarter of the current during FC, the same bench gives 0.92 UI and 291 mV.
-4. The trim DAC was sized for a first stage of 4 mS, and the first stage has 0.53 mS at tt, so a step came out at 2.4 mV. Halving the unit gives a step of 1.2 mV and a range of 38 mV at tt (trim bench, tt, 10 samples).
+4. The trim DAC was sized for a first stage of 4 mS, and the first stage has 0.53 mS at tt, so a step came out at 2.4 mV and 5 of 10 samples missed 1 mV at ss_hot (trim bench, first attempt). Halving the unit gives a step of 1.2 mV and a range of 38 mV at tt, and still 2.98 mV at ss_hot and 3.77 mV at ff_hot in 10 samples (second attempt). With the revised holds the sign-off run of the last CI run gives 0.72 mV at tt and 6.77 mV at ff_hot over 30 samples (third attempt). The code nulls the offset at 27 C and 1.2 V, and the holds' dark equilibrium, set where the charger's current meets the bleed, moves with temperature differently in each sample, so the offset drifts by up to 6 mV to 100 C.
 5. The limiter's gain chain reaches 0.95 to 1.54 GHz against 2.5 GHz. The kit's gate-drain and gate-source overlap capacitance holds each resistor-loaded stage to about 6 to 10 GHz of gain-bandwidth at this current, and the cross-coupled capacitors are near their limit (15 fF gives 17 dB of peaking at tt). This is the first recorded attempt at the bandwidth row.
+
+### Trim search
+
+The trim bench (benches/trim.py) writes one deck of the front end without the sequencer (benches/frontend.inc), the threshold, the limiter and the trim DAC, with a DC source between the holds and the limiter's inputs. It drives one ngspice process through its pipe: at 27 C and 1.2 V of the corner's process it finds the code bit by bit on the sign of the first stage's output in the dark and takes the nearer of the last two codes, and at the corner's temperature and supply it finds the input at which the first stage's output is zero with the holds at their dark operating point. `reset` restores the deck's temperature, so the temperature is set again after each one. Every run checks that the output at the found code repeats after the corner's settings, which shows that the mismatch draw survived; it repeated to 0 uV in every run so far. The deck feeds the three blocks from ideal sinks of 50, 200 and 50 uA, not from the lane's bias units. A run costs about 44 s of one core.
 
 ### Threshold at READY
 
