@@ -399,7 +399,7 @@ def decisions(time, value, bits, start, unit, steps=64, span=3):
         raise MeasureError("the pattern needs ones and zeros")
     sign = 2 * bits - 1
     phases = (np.arange(steps * span) + 0.5) / steps
-    levels = [sample(time, value, start + unit * (np.arange(len(bits)) + phase)) for phase in phases]
+    levels = _levels_by_phase(time, value, bits, start, unit, phases)
     errors = np.array([int(np.sum(sign * level <= 0)) for level in levels])
     best_run, best_end, run = 0, None, 0
     for index, count in enumerate(errors):
