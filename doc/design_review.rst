@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round; cases 31 to 45 from the third round, a reading of the built design. Rows 46 and 47 are the project's own, and rows 48 to 50 carry revision 3's cases 46 to 48. Figures are from the schematic, except where a row names the extracted tia. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and again after the first whole-circuit runs. The table keeps each fault they showed, its fix, the bench that covers it and what that bench shows now. Cases 14 to 16 come from a second reading of the first plan; cases 17 to 30 from the second round; cases 31 to 45 from the third round, a reading of the built design. Rows 46, 47 and 51 are the project's own, and rows 48 to 50 carry revision 3's cases 46 to 48. Figures are from the schematic, except where a row names the extracted tia. "Hand run" means an ngspice run of the named bench's deck outside signoff; the sign-off run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +313,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - One code per sample found at 27 C and 1.2 V of the corner's process, judged at the corner's temperature and supply in the same run.
      - trim bench, 30 samples, every corner
      - 0.72 mV at tt, 1.16 at ss_cold, 1.99 at ff_cold, 3.59 at ss_hot and 6.77 mV at ff_hot, worst of 30 samples in the sign-off run of the last CI run; three recorded attempts, pending.
+   * - 51
+     - 1 pF on IREF, steady light on IN in power-down, or EN high while the supplies ramp.
+     - moderate
+     - README and datasheet state each condition.
+     - wake deck copies by hand (ss_hot, ss_cold, tt)
+     - Each misses its row; not in CI.

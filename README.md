@@ -106,8 +106,8 @@ The tia (core and replica) is drawn by layout/tia.tcl from the kit's Magic devic
 | VDDD | supply | sequencer supply, same voltage as VDDA |
 | VSS | ground | one ground for both, and the substrate tap |
 | IN | input | photodiode anode; photocurrent flows into the pin |
-| IREF | input | 50 uA reference current into the pin, from a source on its own supply |
-| EN | input | lane enable, asynchronous, active high |
+| IREF | input | 50 uA reference current into the pin, from a source on its own supply that adds no capacitance to the pin, as in the benches. With 1 pF on the pin, READY can rise before the output has settled at 2 uApp |
+| EN | input | lane enable, asynchronous, active high. EN must be low while the supplies ramp. With EN high during the ramp, READY can rise before the output has settled |
 | CLK | input | 100 MHz clock with a duty cycle of 45 to 55%, running in power-down too |
 | READY | output | high 40 to 46.5 ns after EN over the allowed duty cycle and clock phase, once every output level is within 5% of its settled value at 2 and 20 uApp |
 | OUTP, OUTN | output | differential output, each loaded with 100 fF; OUTP rises with light |

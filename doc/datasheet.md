@@ -10,7 +10,7 @@ Every figure here comes from the sign-off run (`signoff run signoff/budrx.toml`)
 |---|---|
 | VDDA, VDDD | 1.08 to 1.32 V, equal |
 | Temperature | 0 to 100 C |
-| IREF | 50 uA into the pin, from a source on its own supply |
+| IREF | 50 uA into the pin, from a source on its own supply that adds no capacitance to the pin, as in the benches. With 1 pF on the pin, READY can rise before the output has settled at 2 uApp |
 | CLK | 100 MHz, duty cycle 45 to 55%, running in power-down too |
 | Photodiode | 300 fF, photocurrent into IN, unipolar |
 | Load | 100 fF on each of OUTP and OUTN |
@@ -209,7 +209,7 @@ At tt the lane decides 20 uApp without error over 50 and 100 uA of steady light,
 
 ## Power-down and wake
 
-EN low clears the sequencer and, through EN_A, opens every bias line and pulls every gate to its off rail. The bias block's reference keeps running on IREF. EN high starts fast charge (FC), which shorts the filter resistors of every gate line and the level-shift gate, and adds three units at constant density to the level-shift generator. The sequencer counts both edges of CLK, whose duty cycle must lie from 45 to 55%.
+EN low clears the sequencer and, through EN_A, opens every bias line and pulls every gate to its off rail. The bias block's reference keeps running on IREF. The power-down current is for a dark photodiode. Steady light on IN during power-down can turn the tia's input device (M1) on and hold the core on, drawing milliamperes from VDDA, and the lane still wakes normally from that state. EN high starts fast charge (FC), which shorts the filter resistors of every gate line and the level-shift gate, and adds three units at constant density to the level-shift generator. The sequencer counts both edges of CLK, whose duty cycle must lie from 45 to 55%. The sequencer has no power-on reset, so EN must be low while the supplies ramp. With EN high during the ramp, READY can rise before the output has settled.
 
 | Event | Time after EN rising |
 |---|---|
